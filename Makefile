@@ -3,8 +3,7 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/zamtofstamp.toml
 
-include mk/logic.mk
-include mk/flow.mk
+include $(sort $(wildcard mk/*.mk))
 
 .PHONY: all sim test pytest signoff pending preset slow-start enable-phases ri-high-start clean
 
@@ -40,10 +39,9 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# CI: build from source, unit tests, then the whole sign-off, with two runs more than cores so
-# that the whole-converter runs start beside the six loop runs
+# CI: build from source, unit tests, then the whole sign-off, one run a core
 test: logic logic-test pytest pending
-	signoff run $(SIGNOFF_CONFIG) -j $$(( $$(nproc) + 2 )) | tee build/signoff.log
+	signoff run $(SIGNOFF_CONFIG) -j $$(nproc) | tee build/signoff.log
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 clean:

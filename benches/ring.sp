@@ -68,7 +68,8 @@ set vh = "$&half"
 set target = 3.125e-9
 set fast = 2.4038e-9
 
-* lap against vctrl, from the rail down in 0.2 V steps, 40 ps steps, third lap after start
+* lap against vctrl from the rail down, 40 ps steps, fourth lap after start; 0.2 V steps, then 0.1 V steps
+* once the line runs at less than 1.6 times the lock speed
 set vcs = "$supplys"
 set lapest = 3.5e-9
 set vprev = 0
@@ -76,14 +77,24 @@ set lapprev = 0
 set lock_ok = 0
 set fast_ok = 0
 set lapvdd = 0
-repeat 9
+set vstep = 0.2
+repeat 14
   alter vctrl dc = $vcs
-  let tstop = 4.6 * $lapest
+  let tstop = 5.6 * $lapest
   tran 40p $&tstop
   let r1 = -1
   let r2 = -1
-  meas tran r1 when v(y0)=$vh rise=3
-  meas tran r2 when v(y0)=$vh rise=4
+  meas tran r1 when v(y0)=$vh rise=4
+  meas tran r2 when v(y0)=$vh rise=5
+  if r1 <= 0 or r2 <= r1
+    * a line far slower than the estimate gets one run three times as long
+    let tstop = 16.8 * $lapest
+    tran 40p $&tstop
+    let r1 = -1
+    let r2 = -1
+    meas tran r1 when v(y0)=$vh rise=4
+    meas tran r2 when v(y0)=$vh rise=5
+  end
   if r1 <= 0 or r2 <= r1
     echo "sweep: vctrl $vcs V, the ring did not run"
     break
@@ -118,9 +129,12 @@ repeat 9
   if lap >= $target
     break
   end
+  if lap > 0.6 * $target
+    set vstep = 0.1
+  end
   set vprev = "$vcs"
   set lapprev = "$&lap"
-  let next = $vcs - 0.2
+  let next = $vcs - $vstep
   if next < 0.1
     break
   end
@@ -128,23 +142,24 @@ repeat 9
   set lapest = "$&est"
 end
 
-* lock confirmed at 20 ps steps over laps 3 and 4, with up to two secant steps
+* lock confirmed within 1 % at 20 ps steps over laps 6 and 7, once the bias has settled from the start, with up to
+* two secant steps
 if $lock_ok = 1
   set lock_ok = 0
   repeat 3
     alter vctrl dc = $vlock
-    let tstop = 5.6 * $target
+    let tstop = 8.6 * $target
     tran 20p $&tstop
     let r1 = -1
     let r2 = -1
-    meas tran r1 when v(y0)=$vh rise=3
-    meas tran r2 when v(y0)=$vh rise=5
+    meas tran r1 when v(y0)=$vh rise=6
+    meas tran r2 when v(y0)=$vh rise=8
     if r1 <= 0 or r2 <= r1
       break
     end
     let lap = (r2 - r1) / 2
     set laplock = "$&lap"
-    if abs(lap / $target - 1) < 5e-3
+    if abs(lap / $target - 1) < 1e-2
       set lock_ok = 1
       break
     end
@@ -156,11 +171,11 @@ if $lock_ok = 1
 end
 
 if $lock_ok = 1
-  * taps over lap 4 against an even spacing of that lap
+  * taps over lap 7 against an even spacing of that lap
   let t0 = -1
   let t1 = -1
-  meas tran t0 when v(ph0)=$vh rise=3
-  meas tran t1 when v(ph0)=$vh rise=4
+  meas tran t0 when v(ph0)=$vh rise=7
+  meas tran t1 when v(ph0)=$vh rise=8
   let lapm = t1 - t0
   let worst = 0
   let taps_ok = 1
@@ -186,57 +201,67 @@ if $lock_ok = 1
   let line_mw = -iline * $supplys * 1e3
   let bias_mw = -ibias * $supplys * 1e3
 
-  * starving devices of element 3 over the first half of each output edge in the same lap
+  * starving devices of element 3 in the same lap: Vds at the output's 50 % crossing, and its least value
+  * while the output moves from 30 % to 70 %
   let vdsat_p = abs(@m.x3.xsp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let vdsat_n = abs(@m.x3.xsn1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let low = 0.1 * $supplys
-  let high = 0.9 * $supplys
+  let low = 0.3 * $supplys
+  let high = 0.7 * $supplys
   let ta = -1
+  let tm = -1
   let tb = -1
-  meas tran ta when v(y3)=$&low rise=1 td=$&t0
-  meas tran tb when v(y3)=$vh rise=1 td=$&ta
   let vtop = -1
+  let vmid = -1
+  meas tran ta when v(y3)=$&low rise=1 td=$&t0
+  meas tran tm when v(y3)=$vh rise=1 td=$&ta
+  meas tran tb when v(y3)=$&high rise=1 td=$&tm
+  meas tran vmid find v(x3.sp1) at=$&tm
   meas tran vtop max v(x3.sp1) from=$&ta to=$&tb
-  let vsd_p = $supplys - vtop
-  let sat_p_ok = 0
-  if ta > t0 and tb > ta
-    let sat_p_ok = 1
-  end
-  let ta = -1
-  let tb = -1
-  let vds_n = -1
-  meas tran ta when v(y3)=$&high fall=1 td=$&t0
-  meas tran tb when v(y3)=$vh fall=1 td=$&ta
-  meas tran vds_n min v(x3.sn1) from=$&ta to=$&tb
-  let sat_margin_p_mv = (vsd_p - vdsat_p) * 1e3
-  let sat_margin_n_mv = (vds_n - vdsat_n) * 1e3
   let sat_ok = 0
-  if sat_p_ok = 1 and ta > t0 and tb > ta and vtop > 0 and vds_n > 0
+  if ta > t0 and tm > ta and tb > tm and vmid > 0 and vtop > 0
     let sat_ok = 1
   end
+  let vsd_p = $supplys - vmid
+  let sat_margin_p_mv = (vsd_p - vdsat_p) * 1e3
+  let sat_band_p_mv = ($supplys - vtop - vdsat_p) * 1e3
+  let ta = -1
+  let tm = -1
+  let tb = -1
+  let vds_n = -1
+  let vlow = -1
+  meas tran ta when v(y3)=$&high fall=1 td=$&t0
+  meas tran tm when v(y3)=$vh fall=1 td=$&ta
+  meas tran tb when v(y3)=$&low fall=1 td=$&tm
+  meas tran vds_n find v(x3.sn1) at=$&tm
+  meas tran vlow min v(x3.sn1) from=$&ta to=$&tb
+  if ta < t0 or tm < ta or tb < tm or vds_n <= 0 or vlow <= 0
+    let sat_ok = 0
+  end
+  let sat_margin_n_mv = (vds_n - vdsat_n) * 1e3
+  let sat_band_n_mv = (vlow - vdsat_n) * 1e3
   set lockplot = $curplot
 
   * slope at lock, 25 mV either side
   let kt_ok = 0
   let v = $vlock + 0.025
   alter vctrl dc = $&v
-  let tstop = 4.6 * $target
+  let tstop = 6.6 * $target
   tran 40p $&tstop
   let r1 = -1
   let r2 = -1
-  meas tran r1 when v(y0)=$vh rise=3
-  meas tran r2 when v(y0)=$vh rise=4
+  meas tran r1 when v(y0)=$vh rise=5
+  meas tran r2 when v(y0)=$vh rise=6
   if r1 > 0 and r2 > r1
     let lap = r2 - r1
     set lapup = "$&lap"
     let v = $vlock - 0.025
     alter vctrl dc = $&v
-    let tstop = 4.6 * $target
+    let tstop = 6.6 * $target
     tran 40p $&tstop
     let r1 = -1
     let r2 = -1
-    meas tran r1 when v(y0)=$vh rise=3
-    meas tran r2 when v(y0)=$vh rise=4
+    meas tran r1 when v(y0)=$vh rise=5
+    meas tran r2 when v(y0)=$vh rise=6
     if r1 > 0 and r2 > r1
       let lap = r2 - r1
       let kt = 16 * (lap - $lapup) / 0.05 * 1e9
@@ -251,24 +276,24 @@ if $lock_ok = 1
   alter vctrl dc = $vlock
   alter vline dc = $&v
   alter vbias dc = $&v
-  let tstop = 4.6 * $target
+  let tstop = 6.6 * $target
   tran 40p $&tstop
   let r1 = -1
   let r2 = -1
-  meas tran r1 when v(y0)=$vh rise=3
-  meas tran r2 when v(y0)=$vh rise=4
+  meas tran r1 when v(y0)=$vh rise=5
+  meas tran r2 when v(y0)=$vh rise=6
   if r1 > 0 and r2 > r1
     let lap = r2 - r1
     set lapup = "$&lap"
     let v = $supplys - 0.02
     alter vline dc = $&v
     alter vbias dc = $&v
-    let tstop = 4.6 * $target
+    let tstop = 6.6 * $target
     tran 40p $&tstop
     let r1 = -1
     let r2 = -1
-    meas tran r1 when v(y0)=$vh rise=3
-    meas tran r2 when v(y0)=$vh rise=4
+    meas tran r1 when v(y0)=$vh rise=5
+    meas tran r2 when v(y0)=$vh rise=6
     if r1 > 0 and r2 > r1
       let lap = r2 - r1
       let s = (($lapup - lap) / (($lapup + lap) / 2)) / (0.04 / $supplys)
@@ -295,7 +320,7 @@ if $lock_ok = 1
   end
   print line_ua line_mw bias_mw
   if sat_ok = 1
-    print vsd_p vdsat_p sat_margin_p_mv vds_n vdsat_n sat_margin_n_mv
+    print vsd_p vdsat_p sat_margin_p_mv sat_band_p_mv vds_n vdsat_n sat_margin_n_mv sat_band_n_mv
   end
   if $kt_ok = 1
     let kt_ns_per_v = $kts

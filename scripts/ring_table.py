@@ -28,7 +28,9 @@ COLUMNS = [
     ("supply_sens", "S"),
     ("tap_error_ps", "taps (ps)"),
     ("sat_margin_p_mv", "p sat margin (mV)"),
+    ("sat_band_p_mv", "p sat 30-70 % (mV)"),
     ("sat_margin_n_mv", "n sat margin (mV)"),
+    ("sat_band_n_mv", "n sat 30-70 % (mV)"),
     ("line_mw", "line (mW)"),
     ("bias_mw", "bias (mW)"),
 ]

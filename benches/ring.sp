@@ -78,7 +78,8 @@ set lock_ok = 0
 set fast_ok = 0
 set lapvdd = 0
 set vstep = 0.2
-repeat 14
+set halvings = 0
+repeat 16
   alter vctrl dc = $vcs
   let tstop = 5.6 * $lapest
   tran 40p $&tstop
@@ -97,7 +98,17 @@ repeat 14
   end
   if r1 <= 0 or r2 <= r1
     echo "sweep: vctrl $vcs V, the ring did not run"
-    break
+    * a line stopped below the control leg's threshold: halve the step from the last point that ran, twice at most
+    if $lapprev = 0 or $halvings >= 2
+      break
+    end
+    let count = $halvings + 1
+    set halvings = "$&count"
+    let half = $vstep / 2
+    set vstep = "$&half"
+    let next = $vprev - $vstep
+    set vcs = "$&next"
+    continue
   end
   let lap = r2 - r1
   let lapns = lap * 1e9
@@ -117,6 +128,8 @@ repeat 14
       set vlock = "$&v"
       set vfar = "$vcs"
       set lapfar = "$&lap"
+      set vprevlock = "$vprev"
+      set lapprevlock = "$lapprev"
       set lock_ok = 1
     end
     * next lap from the speed extrapolated in a straight line, with a floor
@@ -129,7 +142,7 @@ repeat 14
   if lap >= $target
     break
   end
-  if lap > 0.6 * $target
+  if lap > 0.6 * $target and $vstep > 0.1
     set vstep = 0.1
   end
   set vprev = "$vcs"
@@ -142,13 +155,18 @@ repeat 14
   set lapest = "$&est"
 end
 
-* lock confirmed within 1 % at 20 ps steps over laps 6 and 7, once the bias has settled from the start, with up to
-* two secant steps
+* lock confirmed within 1 % at 20 ps steps over laps 6 and 7, once the bias has settled from the start; the
+* sweep's bracket is narrowed by false position, so a steep slope near the control leg's threshold cannot
+* throw the next try out of it
 if $lock_ok = 1
   set lock_ok = 0
-  repeat 3
+  set vfast_side = "$vprevlock"
+  set lapfast_side = "$lapprevlock"
+  set vslow_side = "$vfar"
+  set lapslow_side = "$lapfar"
+  repeat 4
     alter vctrl dc = $vlock
-    let tstop = 8.6 * $target
+    let tstop = 10.8 * $target
     tran 20p $&tstop
     let r1 = -1
     let r2 = -1
@@ -163,9 +181,14 @@ if $lock_ok = 1
       set lock_ok = 1
       break
     end
-    let v = $vlock + ($vfar - $vlock) * (1/$target - 1/lap) / (1/$lapfar - 1/lap)
-    set vfar = "$vlock"
-    set lapfar = "$&lap"
+    if lap > $target
+      set vslow_side = "$vlock"
+      set lapslow_side = "$&lap"
+    else
+      set vfast_side = "$vlock"
+      set lapfast_side = "$&lap"
+    end
+    let v = $vfast_side + ($vslow_side - $vfast_side) * (1/$target - 1/$lapfast_side) / (1/$lapslow_side - 1/$lapfast_side)
     set vlock = "$&v"
   end
 end

@@ -35,9 +35,11 @@ xpd2 yb bb pd1 vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=0.35 ad=0.783 as=0.783 pd
 xnd2 yb bb nd1 vss sky130_fd_pr__nfet_01v8_lvt w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
 xnd1 nd1 sel sn2 vss sky130_fd_pr__nfet_01v8_lvt w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
 
-* keepers on their own starving pair at an eighth of the main current, so the drive always wins
-xkp0 kp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58        $ eighth of the main pfet
-xkn0 kn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.5 ad=0.6525 as=0.6525 pd=5.08 ps=5.08     $ eighth of the main nfet
+* keepers on their own starving pair at a quarter of the main current, so the drive always wins
+* At an eighth, the ring at ff, -40 C and low current fell into the common-mode state (every element's
+* y and yb equal, alternating high and low along the ring), which the twist does not break.
+xkp0 kp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58        $ quarter of the main pfet
+xkn0 kn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58     $ quarter of the main nfet
 xkp1 y yb kp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum, adds little load
 xkn1 y yb kn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkp2 yb y kp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -63,15 +63,22 @@ set wr_singlescale
 set wr_vecnames
 
 * the corner's start: the preset at 27 C, else the lock voltage
+* Vectors made after an analysis belong to its plot and vanish with the next one, so the values that must
+* last are kept in the constants plot.
 op
+let preset_level = v(xdut.vctrl)
+let temperature = v(celsius)
+set preset_level = "$&preset_level"
+set temperature = "$&temperature"
+setplot const
 let room = 0
-if abs(v(celsius) - 27) < 1
+if abs($temperature - 27) < 1
   let room = 1
 end
 let loop_start = 0
 let first_start = 400e-9
 if room = 1
-  let loop_start = v(xdut.vctrl)
+  let loop_start = $preset_level
   print loop_start
 else
   alterparam search = 1
@@ -138,6 +145,7 @@ else
   end
 
   * first cycle of the loop itself from there, to correct for the line's own mismatch and loads
+  setplot const
   let loop_start = 0
   if vring_lock > 0
     if lap_slope < 0
@@ -212,11 +220,21 @@ if loop_start > 0
   let supply_current = 1
   meas tran supply_current avg i(vdd) from=$&first_start to=$&last
   let tree = 0
-  foreach stage xck0b xload_ph0 xck4b xck4c xload_ph4
-    let drain = 1
-    meas tran drain avg @m.xdut.xlogic.$stage.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
-    let tree = tree - drain
-  end
+  let drain = 1
+  meas tran drain avg @m.xdut.xlogic.xck0b.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
+  let tree = tree - drain
+  let drain = 1
+  meas tran drain avg @m.xdut.xlogic.xload_ph0.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
+  let tree = tree - drain
+  let drain = 1
+  meas tran drain avg @m.xdut.xlogic.xck4b.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
+  let tree = tree - drain
+  let drain = 1
+  meas tran drain avg @m.xdut.xlogic.xck4c.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
+  let tree = tree - drain
+  let drain = 1
+  meas tran drain avg @m.xdut.xlogic.xload_ph4.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
+  let tree = tree - drain
   if supply_current < 0
     let clock_tree_mw = tree * vsupply * 1e3
     let power_mw = (-supply_current - tree) * vsupply * 1e3

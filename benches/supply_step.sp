@@ -119,6 +119,7 @@ repeat 7
 end
 
 * first cycle of the loop itself from there, to correct for the line's own mismatch and loads
+setplot const
 let loop_start = 0
 if vring_lock > 0
   if lap_slope < 0

@@ -13,8 +13,8 @@
 * The typical corner starts from the preset: the converter is enabled at 20 ns, once the operating point
 * with enable low has put vctrl where the preset holds it, and converts from 400 ns. The ss and ff corners
 * start at their own lock voltage, found by a free-ring search (search = 1, the converter unpowered) and a
-* first loop cycle, and convert from 150 ns. The deck tells the corners apart by temperature, since it
-* cannot see the process, and only the typical corner runs at 27 C.
+* first loop cycle, and convert from 250 ns, four reference cycles after the first injection. The deck
+* tells the corners apart by temperature, since it cannot see the process, and only tt runs at 27 C.
 .param search = 0 vstart = 1.0 tenable = 20n tfirst = 400n
 .param tend = {tfirst+600n}
 
@@ -152,7 +152,7 @@ else
       alterparam search = 0
       alterparam vstart = $&vring_lock
       alterparam tenable = 0.5n
-      alterparam tfirst = 150n
+      alterparam tfirst = 250n
       reset
       save v(xdut.fb) v(xdut.ri) v(vdd)
       tran 20p 92n 0 100p
@@ -176,7 +176,7 @@ else
   end
   print vring_lock loop_start
 
-  let first_start = 150e-9
+  let first_start = 250e-9
 end
 
 * main run
@@ -215,26 +215,27 @@ if loop_start > 0
   end
 
   * supply power over the conversions, less the logic's clock-tree model, which the flow's power counts
-  * The model's five stages draw from vdd through their pfets only.
+  * The model's five stages draw from vdd through their pfets only, and ngspice gives a pfet's id as the
+  * current from its source to its drain.
   let last = first_start + 599e-9
   let supply_current = 1
   meas tran supply_current avg i(vdd) from=$&first_start to=$&last
   let tree = 0
   let drain = 1
   meas tran drain avg @m.xdut.xlogic.xck0b.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
-  let tree = tree - drain
+  let tree = tree + drain
   let drain = 1
   meas tran drain avg @m.xdut.xlogic.xload_ph0.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
-  let tree = tree - drain
+  let tree = tree + drain
   let drain = 1
   meas tran drain avg @m.xdut.xlogic.xck4b.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
-  let tree = tree - drain
+  let tree = tree + drain
   let drain = 1
   meas tran drain avg @m.xdut.xlogic.xck4c.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
-  let tree = tree - drain
+  let tree = tree + drain
   let drain = 1
   meas tran drain avg @m.xdut.xlogic.xload_ph4.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
-  let tree = tree - drain
+  let tree = tree + drain
   if supply_current < 0
     let clock_tree_mw = tree * vsupply * 1e3
     let power_mw = (-supply_current - tree) * vsupply * 1e3

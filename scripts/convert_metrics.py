@@ -67,8 +67,8 @@ def measure(rows, intervals, starts, offset):
             kept.append((interval, code))
             notes.append(f"interval {interval * 1e9:.3f} ns, code {code}, error {error * 1e12:.1f} ps")
         else:
-            notes.append(f"interval {interval * 1e9:.3f} ns, code {code}: not used, its start at "
-                         f"{times[index] * 1e9:.1f} ns falls in a cycle out of lock")
+            notes.append(f"interval {interval * 1e9:.3f} ns, code {code}, error {error * 1e12:.1f} ps: not used, "
+                         f"its start at {times[index] * 1e9:.1f} ns falls in a cycle out of lock")
     return kept, notes
 
 

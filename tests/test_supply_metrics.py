@@ -12,12 +12,12 @@ from synthetic_waves import T_REF, Signal, add_start, columns, write_wrdata  # n
 PS = 1e-12
 LSB = 50e-9 / 2048
 INTERVAL = 96.8e-9
-STARTS = [190.5e-9, 340.5e-9, 540.5e-9]
+STARTS = [490.5e-9, 640.5e-9, 840.5e-9]
 FIRST = 39e-9
 
 
 def supply_folder(folder, codes, errors=None):
-    cycles = 14
+    cycles = 20
     errors = errors if errors is not None else [2 * PS] * cycles
     injections = [FIRST + n * T_REF for n in range(cycles + 1)]
     fb, ri, start = Signal(), Signal(), Signal()
@@ -56,8 +56,8 @@ def test_worst_shift_in_both_orders(tmp_path, codes):
 
 
 def test_stepped_start_out_of_lock_prints_nothing(tmp_path):
-    errors = [2 * PS] * 14
-    errors[6] = -30 * PS  # the injection at 339 ns, right before the +20 mV start
+    errors = [2 * PS] * 20
+    errors[11] = -30 * PS  # the injection at 639 ns, right before the +20 mV start
     supply_folder(tmp_path, (4000, 4001, 4000), errors)
     result = run_script(tmp_path)
     assert shift(result) is None

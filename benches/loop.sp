@@ -20,8 +20,8 @@ ren en_in enable 50
 vlow low 0 0
 
 * the loop and its logic
-xcore ref enable last_lap vctrl vbuf fb ri ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdd 0 loop_core
-xlogic vdd 0 ph0 ph4 enable low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low last_lap arm_start arm_stop code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 ready overflow tm_pre tm_con logic_io
+xcore ref enable last_lap vctrl vbuf fb ri ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph0b ph4b vdd 0 loop_core
+xlogic vdd 0 ph0 ph4 ph0b ph4b enable low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low last_lap arm_start arm_stop code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 ready overflow tm_pre tm_con logic_io
 
 * every node starts at 0 V (uic); rihigh = 1 starts the ri flip-flop's slave, ri itself and their outputs high
 .ic v(vctrl)={vinit} v(xcore.xinj.xri.qi)={rihigh * vdd} v(xcore.xinj.riq)={rihigh * vdd} v(ri)={rihigh * vdd}

@@ -20,8 +20,8 @@ vlow low 0 0
 
 * the loop and the logic; each tap carries what it drives in two channels, a sense-amplifier
 * flip-flop input and a sync_select nand3 input for each, with the flip-flops idle
-xcore ref enable last_lap vctrl vbuf fb ri ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdd 0 loop_core
-xlogic vdd 0 ph0 ph4 enable low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low
+xcore ref enable last_lap vctrl vbuf fb ri ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph0b ph4b vdd 0 loop_core
+xlogic vdd 0 ph0 ph4 ph0b ph4b enable low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low
 + last_lap arm_start arm_stop code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 ready overflow tm_pre tm_con logic_io
 xs_start0 low ph0 ph8 q_start0 qb_start0 vdd 0 saff
 xs_start1 low ph1 ph9 q_start1 qb_start1 vdd 0 saff

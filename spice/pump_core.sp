@@ -1,10 +1,10 @@
 * pump_core: steering pairs of the charge pump, the up source mirrored from the line's bias, and the down source
-* ratio sets Icp as a multiple of the line's bias current (the 4 um / 0.5 um vbn diode in delay_bias).
+* ratio sets Icp as a multiple of the line's bias current (the 9 um / 0.5 um vbn diode in delay_bias).
 .subckt pump_core up upb dn dnb vctrl dump nbias vbn vdd vss ratio=1.35
 
 * reference from the line's bias, with a resistor floor
-xmref pbias vbn vss vss sky130_fd_pr__nfet_01v8_lvt w={ratio} l=0.5 ad={ratio*0.29} as={ratio*0.29} pd={2*ratio+0.58} ps={2*ratio+0.58}   $ ratio/4 of the vbn diode, times 4 in the up mirror
-xrfloor pbias vss vss sky130_fd_pr__res_high_po_0p35 l=100                                    $ a few uA, keeps the pump alive with vbn at 0
+xmref pbias vbn vss vss sky130_fd_pr__nfet_01v8_lvt w={ratio} l=0.5 ad={ratio*0.29} as={ratio*0.29} pd={2*ratio+0.58} ps={2*ratio+0.58}   $ ratio/9 of the vbn diode, times 4 in the up mirror
+xrfloor pbias vss vss sky130_fd_pr__res_high_po_0p35 l=600                                    $ 2 to 3 uA, keeps the pump alive with vbn at 0
 xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58      $ low overdrive, the up source has 0.3 V at the top of the range
 
 * up source, four times the diode

@@ -39,7 +39,7 @@ cpad atest 0 10p
 xdut ref start stop enable test_mode atest code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 ready overflow vdd 0 zamtofstamp
 
 .options klu bypass=1 noinit
-.tran 20p 980n 0 100p
+.tran 20p 1000n 0 100p
 .control
 set wr_singlescale
 set wr_vecnames

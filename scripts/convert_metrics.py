@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from injection import crossings, in_band, injection_errors, read_waveform  # noqa: E402
+from injection import LAP, T_REF, crossings, in_band, injection_errors, read_waveform  # noqa: E402
 
 LSB = 50e-9 / 2048
 CODES = 65536
@@ -33,7 +33,10 @@ def read_codes(path):
 
 
 def locked_starts(columns, vdd, start_name, fb_name, ri_name):
-    """{start time: True where the injections before and after it are both within the lock band}."""
+    """{start time: True where the two injections before it, one reference cycle apart, are both in band}.
+
+    The injections before the start show the state in which the start is taken. The one after it is left
+    out, because the hits and the supply step of the same conversion act on it."""
     level = vdd / 2
     time = columns["time"]
     starts = crossings(time, columns[start_name], level)
@@ -41,9 +44,9 @@ def locked_starts(columns, vdd, start_name, fb_name, ri_name):
                               time[0], time[-1])
     result = {}
     for start in starts:
-        before = [error for when, error in errors if when <= start]
-        after = [error for when, error in errors if when > start]
-        result[start] = bool(before and after and in_band(before[-1]) and in_band(after[0]))
+        before = [(when, error) for when, error in errors if when <= start][-2:]
+        result[start] = (len(before) == 2 and all(in_band(error) for _, error in before)
+                         and abs(before[1][0] - before[0][0] - T_REF) <= LAP / 2)
     return result
 
 

@@ -71,11 +71,18 @@ def test_worst_error_in_both_orders(tmp_path, extras):
 
 def test_start_out_of_lock_gives_no_error(tmp_path):
     errors = [2 * PS] * 32
-    errors[15] = 45 * PS  # the injection at 839 ns, right after the start at 800 ns
+    errors[14] = 45 * PS  # the injection at 789 ns, right before the start at 800 ns
     convert_folder(tmp_path, [exact(interval) for interval in INTERVALS], errors=errors)
     result = run_script(tmp_path)
     assert "error_ps" not in figures(result)
     assert "out of lock" in result.stdout
+
+
+def test_disturbance_after_the_start_is_not_counted(tmp_path):
+    errors = [2 * PS] * 32
+    errors[15] = 300 * PS  # the injection at 839 ns, after the start at 800 ns
+    convert_folder(tmp_path, [exact(interval) for interval in INTERVALS], errors=errors)
+    assert "error_ps" in figures(run_script(tmp_path))
 
 
 def test_missing_result_gives_no_error(tmp_path):

@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 * free line: sel low, element 0's b inputs at rest like elements 1 to 7
 vring vring 0 {vhigh}
 xbias vring vbn vbp vdd 0 delay_bias
-xline vdd vdd 0 vdd vbn vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 fb ph0b ph4b ph15b vdd 0 recycling_line
+xline vdd vdd 0 vdd vbn vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 fb ph0b ph4b ph11b ph15b vdd 0 recycling_line
 .ic v(xline.y0)=0 v(xline.y1)=0 v(xline.y2)=0 v(xline.y3)=0 v(xline.y4)=0 v(xline.y5)=0 v(xline.y6)=0 v(fb)=0
 + v(xline.yb0)={vdd} v(xline.yb1)={vdd} v(xline.yb2)={vdd} v(xline.yb3)={vdd} v(xline.yb4)={vdd} v(xline.yb5)={vdd} v(xline.yb6)={vdd} v(xline.yb7)={vdd}
 
@@ -96,7 +96,7 @@ repeat 14
     set fslow = $f
     set side = 2
   else
-    let inside = abs($f) lt 2e7*0.002
+    let inside = abs($f) lt 2e7*0.0002
     if inside
       set found = 1
       set vlock = $vc

@@ -11,7 +11,8 @@
 .param vlock = {vdd < 1.7 ? 1.235 : (vdd < 1.9 ? 0.888 : 0.764)}
 .param kt = {vdd < 1.7 ? 27.1 : (vdd < 1.9 ? 91.7 : 121.6)}
 .param slow_ns = 0
-.param vline = {vlock - slow_ns/kt}
+.param lock_v = {vlock} slope = {kt} slow = {slow_ns}
+.param vline = {lock_v - slow/slope}
 
 vdd vdd 0 {vdd}
 vctrl vctrl 0 {vline}
@@ -26,20 +27,20 @@ vlow low 0 0
 * line, injection and detector; the pump loads up and dn and pumps into the source that holds vctrl
 xbias vctrl vbn vbp vdd 0 delay_bias
 xref ref ref_int ref_copy ref_late vdd 0 ref_buffer
-xinj ref_int ref_copy ph0b fbi last_lap enable vbn vbp sel selb selq notarmed ri rib rp_tap vdd 0 inject
-xpfd rp_tap ph15b fbi sel selq notarmed ref_late enable up upb dn dnb vdd 0 pfd
-xline ri rib sel selb vbn vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 fb ph0b ph4b ph15b vdd 0 recycling_line
+xinj ref_int ref_copy ph0b ph11b fbi last_lap enable vbn vbp sel selb selq rirb ri rib rp_tap vdd 0 inject
+xpfd rp_tap ph15b fbi sel selq rirb ref_late enable up upb dn dnb vdd 0 pfd
+xline ri rib sel selb vbn vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 fb ph0b ph4b ph11b ph15b vdd 0 recycling_line
 xpump up upb dn dnb enable vctrl vbuf vbn vdd 0 charge_pump
 xlogic vdd 0 ph0 ph4 ph0b ph4b enable low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low last_lap arm_start arm_stop code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 ready overflow tm_pre tm_con logic_io
 
 .options klu
-.save v(ref) v(enable) v(ri) v(rib) v(xinj.rirb) v(xpfd.late) v(upb) v(dn) v(sel) v(fb) v(last_lap)
+.save v(ref) v(enable) v(ri) v(rib) v(rirb) v(xpfd.late) v(upb) v(dn) v(sel) v(fb) v(last_lap)
 + v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
 .tran 10p 340n 0 50p
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata window_wave.txt v(ref) v(enable) v(ri) v(rib) v(xinj.rirb) v(xpfd.late) v(upb) v(dn) v(sel) v(fb) v(last_lap) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
+wrdata window_wave.txt v(ref) v(enable) v(ri) v(rib) v(rirb) v(xpfd.late) v(upb) v(dn) v(sel) v(fb) v(last_lap) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
 .endc
 .end

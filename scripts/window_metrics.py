@@ -90,7 +90,7 @@ def classify(columns, vdd):
     edges = [t for t in crossings(time, columns["v(ref)"], level)
              if t > enable[0] and t + CAPTURE <= time[-1]]
     rib_falls = crossings(time, columns["v(rib)"], level, rising=False)
-    arm = columns["v(xinj.rirb)"]
+    arm = columns["v(rirb)"]
     arm_rises = crossings(time, arm, level)
     arm_falls = crossings(time, arm, level, rising=False)
     up = pulses(time, [vdd - v for v in columns["v(upb)"]], level)
@@ -148,12 +148,18 @@ def spacing(edges_by_tap, start):
     return residuals, slope * 256
 
 
+def injection_errors(columns, vdd):
+    """fb minus ri at every rising edge of ri."""
+    level = vdd / 2
+    time = columns["time"]
+    return phase_errors(crossings(time, columns["v(fb)"], level), crossings(time, columns["v(ri)"], level))
+
+
 def locked_cycles(columns, vdd):
     """Tap residuals of every cycle whose two injections both lie within the lock band of fb."""
     level = vdd / 2
     time = columns["time"]
-    ri_edges = crossings(time, columns["v(ri)"], level)
-    errors = phase_errors(crossings(time, columns["v(fb)"], level), ri_edges)
+    errors = injection_errors(columns, vdd)
     edges = {k: crossings(time, columns[f"v(ph{k})"], level) for k in range(16)}
     cycles = []
     for (start, first), (stop, second) in zip(errors, errors[1:]):
@@ -167,7 +173,7 @@ def locked_cycles(columns, vdd):
     return cycles
 
 
-def report(records, cycles):
+def report(records, cycles, errors=()):
     """Figure lines for the sign-off and note lines for the record."""
     if len(records) < MIN_EDGES:
         raise ValueError(f"{len(records)} reference edges after enable, expected at least {MIN_EDGES}")
@@ -201,6 +207,8 @@ def report(records, cycles):
         lines.append(f"note: cycle from {start * 1e9:.3f} ns, fb - ri {first * 1e12:.1f} and {second * 1e12:.1f} ps, "
                      f"16 laps {period * 1e9:.4f} ns, worst tap lap {worst // 16} ph{worst % 16} "
                      f"{residuals[worst] * 1e12:+.2f} ps")
+    for instant, error in errors:
+        lines.append(f"note: injection at {instant * 1e9:.3f} ns, fb - ri {error * 1e12:.1f} ps")
     if cycles:
         lines.append(f"tap_spread_ps = {max(max(abs(v) for v in c[3].values()) for c in cycles) * 1e12:.4g}")
     else:
@@ -212,7 +220,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     columns = read_waveform(os.path.join(folder, "window_wave.txt"))
-    for line in report(classify(columns, vdd), locked_cycles(columns, vdd)):
+    for line in report(classify(columns, vdd), locked_cycles(columns, vdd), injection_errors(columns, vdd)):
         print(line)
 
 

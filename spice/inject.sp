@@ -1,13 +1,17 @@
 * inject: arming, injection window and reference edge for element 0, with its detector copy
-.subckt inject ref_int ref_copy ph0b fbi last_lap enable vbn vbp sel selb selq notarmed ri rib rp_tap vdd vss
+.subckt inject ref_int ref_copy ph0b ph11b fbi last_lap enable vbn vbp sel selb selq rirb ri rib rp_tap vdd vss
 
 * enable complement
 xen enable enb vdd vss cmos_inv
 
-* window: selq is set at ph8 of lap 15 (the rise of ph0b), cleared once ri, fb and sel are all high or by enable low
-xsel ph0b last_lap armrb selq selqb vdd vss dffr
-xclr ri_tap fbi sel clrb vdd vss cmos_nand3
+* window: a latch set in lap 15 while ph0b is high and ph11 low (ph8 to ph11) and cleared once ri, fb and sel
+* are all high or by enable low. last_lap is high from ph12 of lap 14 to ph12 of lap 15, so it meets the set
+* window of lap 15 alone, and the latch sets about four gates after ph8 where a flip-flop took eight.
+xset ph0b ph11b last_lap setb vdd vss cmos_nand3 wn=1.26 wp=0.84
+xclr ri_tap fbi sel clrb vdd vss cmos_nand3 wn=1.26 wp=0.84
 xclr2 clrb clr vdd vss cmos_inv
+xsq setb selqb selq vdd vss cmos_nand2 wn=1.28 wp=1.68
+xsqb selq clrb enable selqb vdd vss cmos_nand3
 
 * start window, from enable low until the first injection is done
 xst clr vdd enable stq stqb vdd vss dffr
@@ -16,11 +20,13 @@ xst clr vdd enable stq stqb vdd vss dffr
 xgo selq stqb gob vdd vss cmos_nor2 wn=0.84 wp=1.68
 xgo2 gob go vdd vss cmos_inv
 
-* arming latch, set by the rise of last_lap and cleared with the window or by enable low
-* The ri flip-flops also stay armed while go is high, so that they let go only after go has fallen and
-* the starting state can no longer return to ri.
-xarm last_lap vdd armrb armq armqb vdd vss dffr
-xarmr clr enb armrb vdd vss cmos_nor2
+* arming latch, set while last_lap is high and cleared with the window or by enable low
+* last_lap is high from ph12 of lap 14 to ph12 of lap 15 and the window clears after lap 15, so set and clear
+* never meet. The ri flip-flops also stay armed while go is high, so that they let go only after go has fallen
+* and the starting state can no longer return to ri.
+xarml last_lap llb vdd vss cmos_inv
+xarm1 llb armqb armq vdd vss cmos_nand2
+xarm2 armq clrb enable armqb vdd vss cmos_nand3
 xna armq go notarmed vdd vss cmos_nor2
 xrrb notarmed enb rirb vdd vss cmos_nor2 wn=0.84 wp=1.68
 
@@ -33,13 +39,16 @@ xrt ri ri_tap vdd vss tap_buffer                    $ ri carries fb's load, elem
 xrtb rib rib_tap vdd vss tap_buffer                 $ the same on rib
 xrtl rib_tap rib_load vdd vss cmos_inv              $ the tap's unit inverter
 
-* sel path: the same gate and replica as ri plus one more replica stage, so sel always follows ri
+* sel path: the same gate and replica as ri and then two inverters, so sel follows ri by a designed margin
 xsa gob vss sa vdd vss cmos_nor2 wn=0.84 wp=1.68
 xsab go vss sab vdd vss cmos_nor2 wn=0.84 wp=1.68
 xs1 sa sab vss vdd vss vdd s1 s1b vbn vbp vdd vss delay_element
-xs2 s1b s1 vss vdd vss vdd s2 s2b vbn vbp vdd vss delay_element
-xsd s2 sel vdd vss cmos_inv wn=1.68 wp=3.36         $ element 0's four switch gates on each side
-xsdb s2b selb vdd vss cmos_inv wn=1.68 wp=3.36
+xsm s1b s1m vdd vss cmos_inv wn=0.84 wp=1.68
+xsmb s1 s1mb vdd vss cmos_inv wn=0.84 wp=1.68
+xsd s1m sel vdd vss cmos_inv wn=1.68 wp=3.36         $ element 0's four switch gates on each side
+xsdb s1mb selb vdd vss cmos_inv wn=1.68 wp=3.36
+xs1l s1 s1l vdd vss tap_buffer                      $ the replica's outputs carry a line node's tap load
+xs1bl s1b s1bl vdd vss tap_buffer
 
 * detector copy of the reference path, stage for stage and with the same loads
 xcp ref_copy vdd rirb cpq cpqb vdd vss dffr
@@ -63,4 +72,7 @@ cw6 rib_copy vss 2f
 cw7 gob vss 2f
 cw8 rirb vss 2f
 cw9 clr vss 1f
+cw10 selq vss 1f
+cw12 armq vss 1f
+cw11 selqb vss 1f
 .ends

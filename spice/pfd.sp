@@ -1,5 +1,5 @@
 * pfd: phase detector on the window-gated feedback and reference copy, with a short designed overlap
-.subckt pfd rp_tap ph15b fbi sel selq notarmed ref_late enable up upb dn dnb vdd vss
+.subckt pfd rp_tap ph15b fbi sel selq rirb ref_late enable up upb dn dnb vdd vss
 
 * fb reaches this block through the line's unit inverter on ph15 (ph15b); the copy gets the same two inverters
 xrpa rp_tap rpb vdd vss cmos_inv
@@ -8,7 +8,7 @@ xfbi ph15b fbi vdd vss cmos_inv
 
 * loads that fb's path carries elsewhere: ph15b on the fixed-pulse gate, fbi on the clear gate in inject
 xdrb vdd vdd rpb drb vdd vss cmos_nand3
-xdri vdd rpi vdd dri vdd vss cmos_nand3
+xdri vdd rpi vdd dri vdd vss cmos_nand3 wn=1.26 wp=0.84
 
 * window gate, the same nand3 on both
 xgr rpi sel blockb rpn vdd vss cmos_nand3
@@ -16,7 +16,7 @@ xgr2 rpn rp vdd vss cmos_inv
 xgf fbi sel blockb fbn vdd vss cmos_nand3
 xgf2 fbn fbg vdd vss cmos_inv
 
-* state flip-flops, out of reset from selq (two replica stages before sel) until sel has cleared
+* state flip-flops, out of reset from selq (a replica stage before sel) until sel has cleared
 xw1 selq sel wn1 vdd vss cmos_nor2
 xw2 wn1 wo vdd vss cmos_inv
 xw3 wo enable wn2 vdd vss cmos_nand2
@@ -41,8 +41,9 @@ xuu upb up vdd vss cmos_inv wn=2.52 wp=5.04
 xdd da dn vdd vss cmos_inv wn=1.68 wp=3.36
 xdb dn dnb vdd vss cmos_inv wn=1.26 wp=2.52
 
-* a reference edge that found the ri flip-flop unarmed was not injected; it is flagged late
-xlt ref_late notarmed enable late lateb vdd vss dffr
+* a reference edge that came while the ri flip-flop was still held in reset is flagged late
+xlr rirb rirbn vdd vss cmos_inv
+xlt ref_late rirbn enable late lateb vdd vss dffr
 
 * block the detector from then until the next injection is done, and give up a fixed pulse instead
 xhd1 sel sd1 vdd vss cmos_inv
@@ -62,8 +63,8 @@ cw2 fbg vss 1f
 cw3 wrb vss 2f
 cw4 killb vss 1f
 cw5 up vss 2f
-cw9 uo vss 0.5f
 cw6 dn vss 2f
 cw7 upb vss 2f
 cw8 dnb vss 2f
+cw9 uo vss 0.5f
 .ends

@@ -32,7 +32,7 @@ def bench(edges, captured, late, arm, up, dn, stop=None):
                                + [(a + 1e-9, b + 0.5e-9) for a, b in zip(edges, edges[1:]) if b in captured]
                                + [(edges[-1] + 1e-9, stop + 1)])
     columns["v(xpfd.late)"] = square(time, late)
-    columns["v(xinj.rirb)"] = square(time, arm)
+    columns["v(rirb)"] = square(time, arm)
     columns["v(upb)"] = [VDD - v for v in square(time, up)]
     columns["v(dn)"] = square(time, dn)
     return columns
@@ -121,3 +121,11 @@ def test_garbled_record_fails(tmp_path):
     path.write_text("")
     with pytest.raises(ValueError):
         wm.read_waveform(str(path))
+
+
+def test_phase_error_sign_and_pairing():
+    ri = [100e-9, 150e-9]
+    fb = [96.9e-9, 99.99e-9, 103.1e-9, 150.03e-9]
+    errors = wm.phase_errors(fb, ri)
+    assert errors[0][1] == pytest.approx(-10e-12)
+    assert errors[1][1] == pytest.approx(30e-12)

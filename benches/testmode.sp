@@ -55,7 +55,7 @@ vkickb kickb_in 0 pwl(0 0 2n 0 2.1n {vdd * search})
 rkickb kickb_in kickb 50
 vsearch vsearch 0 0.9
 xsearch_bias vsearch search_vbn search_vbp vring 0 delay_bias
-xsearch_line vring 0 kick kickb search_vbn search_vbp sph0 sph1 sph2 sph3 sph4 sph5 sph6 sph7 sph8 sph9 sph10 sph11 sph12 sph13 sph14 sph15 sfb vring 0 recycling_line
+xsearch_line vring 0 kick kickb search_vbn search_vbp sph0 sph1 sph2 sph3 sph4 sph5 sph6 sph7 sph8 sph9 sph10 sph11 sph12 sph13 sph14 sph15 sfb sph0b sph4b sph11b sph15b vring 0 recycling_line
 
 
 .ic v(vctrl)={vstart * (1 - search)} v(atest)=0

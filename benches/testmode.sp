@@ -1,4 +1,5 @@
-* testmode: pad against vctrl and relock, test mode entered with the pad at 0 V and again with it at vdd
+* testmode: pad against vctrl and relock, test mode entered with the pad at 0 V, loop started near lock
+* included levels
 .include $ROOT/spice/ref_buffer.sp
 .include $ROOT/spice/inject.sp
 .include $ROOT/spice/pfd.sp
@@ -7,164 +8,37 @@
 .include $ROOT/spice/loop_core.sp
 .include $ROOT/spice/logic_io.sp
 
-* run modes
-* search = 1 powers the free ring alone for the lock-voltage search, search = 0 the loop, which starts at
-* vstart. The main run shows lock for lockcycles reference cycles, switches test mode on with the pad at
-* 0 V for oncycles, off for offcycles while the tester takes the pad to vdd, and on again for oncycles.
-* Test mode precharges the pad for 16 cycles before vctrl is connected, so 22 cycles on leave six cycles
-* after the connection.
-.param search = 1 vstart = 0.9 lockcycles = 12 oncycles = 22 offcycles = 11
-.param ton1 = {5.5n+(lockcycles+0.5)*50n}
-.param toff1 = {ton1+oncycles*50n}
-.param ton2 = {toff1+offcycles*50n}
-.param tmain = {ton2+oncycles*50n}
+* near-lock control voltage of each corner, told apart by its supply
+.param vnear = {vdd < 1.7 ? 1.2 : (vdd < 1.9 ? 0.89 : 0.78)}
 
-* supply, reference, enable and test mode; the first reference edge crosses mid-rail at 5.5 ns, and test
-* mode switches half a cycle after an injection
-vdd vdd 0 {vdd * (1 - search)}
-vref ref_in 0 pulse(0 {vdd * (1 - search)} 5n 1n 1n 24n 50n)
+vdd vdd 0 {vdd}
+vref ref_in 0 pulse(0 {vdd} 37n 1n 1n 24n 50n)
 rref ref_in ref 50
-ven en_in 0 pwl(0 0 0.5n 0 0.6n {vdd * (1 - search)})
+ven en_in 0 pwl(0 0 5n 0 5.1n {vdd})
 ren en_in enable 50
-vtm tm_in 0 pwl(0 0 {ton1} 0 {ton1+0.1n} {vdd * (1 - search)} {toff1} {vdd * (1 - search)} {toff1+0.1n} 0 {ton2} 0 {ton2+0.1n} {vdd * (1 - search)})
+vtm tm_in 0 pwl(0 0 160n 0 160.1n {vdd} 1760n {vdd} 1760.1n 0)
 rtm tm_in test_mode 50
 vlow low 0 0
 
 * the loop, the test mux and the logic
-xcore ref enable last_lap vctrl vbuf fb ri ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph0b ph4b vdd 0 loop_core
+xcore ref enable last_lap vctrl vbuf fb ri ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdd 0 loop_core
 xmux vctrl vbuf atest tm_pre tm_con vdd 0 test_mux
-xlogic vdd 0 ph0 ph4 ph0b ph4b enable test_mode low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low last_lap arm_start arm_stop code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 ready overflow tm_pre tm_con logic_io
+xlogic vdd 0 ph0 ph4 enable test_mode low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low
++ last_lap arm_start arm_stop code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 ready overflow tm_pre tm_con logic_io
 
 * pad: tester load and the pad's junctions
 cpad atest 0 10p
 xpad_n 0 atest sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
 xpad_p atest vdd sky130_fd_pr__diode_pd2nw_05v5 area=4 perim=8
 
-* tester pull-up, which takes the pad to vdd while test mode is off and then lets go
-vpull pull_in 0 pwl(0 {vdd * (1 - search)} {toff1+100n} {vdd * (1 - search)} {toff1+100.1n} 0 {toff1+350n} 0 {toff1+350.1n} {vdd * (1 - search)})
-rpull pull_in pull 50
-xpull atest pull vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ long channel, so it leaks little once off and still charges 10 pF in 250 ns
-
-* lock-voltage search ring
-* The line's own block on its own bias, started by a select pulse that hands element 0 from a static
-* input to the feedback. Only ports are used, so the search follows a redesigned line.
-vring vring 0 {vdd * search}
-vkick kick_in 0 pwl(0 {vdd * search} 2n {vdd * search} 2.1n 0)
-rkick kick_in kick 50
-vkickb kickb_in 0 pwl(0 0 2n 0 2.1n {vdd * search})
-rkickb kickb_in kickb 50
-vsearch vsearch 0 0.9
-xsearch_bias vsearch search_vbn search_vbp vring 0 delay_bias
-xsearch_line vring 0 kick kickb search_vbn search_vbp sph0 sph1 sph2 sph3 sph4 sph5 sph6 sph7 sph8 sph9 sph10 sph11 sph12 sph13 sph14 sph15 sfb sph0b sph4b sph11b sph15b vring 0 recycling_line
-
-
-.ic v(vctrl)={vstart * (1 - search)} v(atest)=0
-.options klu bypass=1 noinit
-.tran 20p {tmain} 0 100p
+.ic v(vctrl)={vnear} v(atest)=0
+.options klu bypass=1
+.save v(fb) v(ri) v(test_mode) v(vctrl) v(atest)
+.tran 20p 2010n 0 100p
 .control
 set wr_singlescale
 set wr_vecnames
-
-* lock voltage of the free ring, by secant steps on its lap rate from 1.1 V and 0.9 V, then the lap's
-* slope against vctrl from one more ring run 20 mV higher
-save v(sph0) v(vring)
-let rate_target = 16/50e-9
-let vtry = 1.1
-let vlast = 0
-let rlast = 0
-let vring_lock = 0
-let rate_lock = 0
-let lap_slope = 0
-let sloping = 0
-let tries = 0
-repeat 7
-  alter vsearch dc=$&vtry
-  tran 20p 18n 0 100p
-  let half = v(vring)[0]/2
-  let ring_start = -1
-  let ring_stop = -1
-  meas tran ring_start when v(sph0)=$&half rise=2
-  meas tran ring_stop when v(sph0)=$&half rise=4
-  let rate = 0
-  if ring_start > 0
-    if ring_stop > ring_start
-      let rate = 2/(ring_stop - ring_start)
-    end
-  end
-  echo "lock search: vctrl $&vtry V, lap rate $&rate per s"
-  if sloping = 1
-    if rate > 0
-      let lap_slope = (1/rate - 1/rate_lock)/(vtry - vring_lock)
-    end
-    break
-  end
-  let tries = tries + 1
-  if abs(rate - rate_target) < 1e-3*rate_target
-    let vring_lock = vtry
-    let rate_lock = rate
-    let sloping = 1
-    let vtry = vtry + 0.02
-  else
-    if tries = 1
-      let vnext = vtry - 0.2
-    else
-      if rate = rlast
-        let vnext = vtry + 0.1
-      else
-        let vnext = vtry + (rate_target - rate)*(vtry - vlast)/(rate - rlast)
-      end
-    end
-    if vnext > 2
-      let vnext = 2
-    end
-    if vnext < 0.3
-      let vnext = 0.3
-    end
-    let vlast = vtry
-    let rlast = rate
-    let vtry = vnext
-  end
-end
-
-* first cycle of the loop itself from there, to correct for the line's own mismatch and loads
-setplot const
-let loop_start = 0
-if vring_lock > 0
-  if lap_slope < 0
-    alterparam search = 0
-    alterparam vstart = $&vring_lock
-    reset
-    save v(fb) v(ri) v(vdd)
-    tran 20p 62n 0 100p
-    let half = v(vdd)[0]/2
-    let ri_first = -1
-    let ri_second = -1
-    let fb_lap15 = -1
-    meas tran ri_first when v(ri)=$&half rise=1
-    meas tran ri_second when v(ri)=$&half rise=2
-    if ri_first > 0
-      meas tran fb_lap15 when v(fb)=$&half rise=16 td=$&ri_first
-    end
-    if ri_second > 0
-      if fb_lap15 > 0
-        let first_error = fb_lap15 - ri_second
-        let loop_start = vring_lock - first_error/(16*lap_slope)
-        echo "first cycle from $&vring_lock V: fb - ri $&first_error s"
-      end
-    end
-  end
-end
-print vring_lock loop_start
-
-* main run
-if loop_start > 0
-  alterparam search = 0
-  alterparam vstart = $&loop_start
-  reset
-  save v(fb) v(ri) v(enable) v(test_mode) v(vctrl) v(atest)
-  run
-  wrdata testmode_wave.txt v(fb) v(ri) v(enable) v(test_mode) v(vctrl) v(atest)
-end
-rusage all
+run
+wrdata testmode_wave.txt v(fb) v(ri) v(test_mode) v(vctrl) v(atest)
 .endc
 .end

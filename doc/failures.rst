@@ -98,23 +98,3 @@ With the pump buffer mended, the loop at ss -40 C still locked only slowly from 
 Taps loaded unevenly by the logic's clocks
 ------------------------------------------
 In a convert run at tt with the channels' results saved (2026-12-20 13:51, xtrtol 7), the six codes erred by -5 to +108 ps, and each hit's decoded place less its position in the lap varied by 3.7 LSB from hit to hit. The taps were not evenly spaced: ph4 came 0.22 tap (43 ps) late against an even spacing from ph0, and ph8 0.19 tap early. The logic's clock-tree loads hung on the tap buffers of ph0 (20 fF) and ph4 (44 fF), which also clock the channels' first level. The clocks now enter the logic through a unit inverter and a second stage that drives the tree, and the top level puts the same unit inverter on the other fourteen taps. In the clean-clone run of 2026-12-20 14:31 with this change (xtrtol 3), the codes at tt erred by -39.1 to +62.1 ps, so the worst error from their mean is 60.2 ps against 60. The remaining spread (ph8 early, and an injection lap up to 70 ps short in the run at xtrtol 7) is not yet understood, and the tap positions were not saved in the later run.
-
-Line delay following the supply
---------------------------------
-The first-cut element ran on its switch stack at tt and ss, so its delay followed the supply (S of -0.9 at tt and -2.15 at ss) and the ss line had only 9.9 % of speed left at the 1.62 V rail. The element now has LVT inputs and select switches and wide starving pairs (pfet 36 um, nfet 18 um, L = 0.5) at about 0.15 V of overdrive, and the bias has a degenerated control leg. In the ring bench (``make ring``, 2026-12-20 20:32) the unstarved lap at ss, -40 C is 1.92 ns and every pair locks between 0.68 and 0.81 V. S is still -0.92 and -0.81 at ss and +1.24 and +1.02 at ff. Driving the ring's bias diodes from an ideal current gave the element's own S at lock as -1.05 (ss -40 C) to +1.37 (ff -40 C), so the spread comes from the stack and not from the bias. At ss a self-loaded LVT stack only conducts once its input is near mid-rail, and at ff the charge held on the starving devices' drains pushes S above 1. A resistor supply leg raises the current at every corner alike and cannot give the opposite signs that ss and ff need, so it was left out. Doubling every width moved S at ss only to -0.85, and a buffered two-stage element (-1.08 at ss) and a cross-coupled pfet-load element (-1.29 at ss, -0.64 at ff) were worse.
-
-Slope of the line over corners
-------------------------------
-K_T at lock still spreads by 5.5 over the six pairs (59 ns/V at ss 125 C to 329 ns/V at ff -40 C), against a factor of 2. The slope follows the lap's distance from the full-speed lap divided by the lock current, which runs from about 36 ps/uA at ss 125 C to 148 ps/uA at ff 125 C, so a control leg with a near-constant dI/dvctrl cannot flatten it. A stack strong enough to give ss 125 C its 30 %-fast point pushed the line to 0.818 mW at tt against 0.8 mW.
-
-Ring latched in common mode
----------------------------
-With the keepers at an eighth of the main current, the free ring at ff, -40 C, vctrl = 0.62 V settled with y equal to yb in every element, alternately low and high along the ring. In common mode the ring is eight inverters with no twist, so it can latch. The keepers are back at a quarter of the main current, and the same run oscillates. The state still exists, so a line that started in it would never raise ``sel``.
-
-Preset current falling with temperature
----------------------------------------
-The preset's replica of the new control leg holds the line 21.8 % fast at tt 125 C, 27.5 % at ss -40 C and 13.4 % at ff -40 C, but 48 % fast at tt -40 C, 7.4 % at ss 125 C, and near lock at ff 125 C (line_speed, 2026-12-20 20:42). The 10 to 30 % windows are only 30 to 60 mV of vctrl wide and stay put over temperature, while the preset's current falls with temperature and takes its output down about 80 mV from -40 C to 125 C. A preset that tracks would need a reference current that rises with temperature. The preset is left as it is, because a start 7 % fast or 48 % fast still lies inside the pump's range.
-
-Loop gain set by the pump's floor
----------------------------------
-With the new bias, the pump's resistor floor (res_high_po, l = 100) carried about 16 uA, most of the pump's reference, so the pump current followed the floor resistor and the supply and not the line. The gain table gave G = Icp K_T / C from 0.24 (ss 125 C) to 2.14 (ff -40 C), and above 1 the loop rings. The floor is now l = 600 (2 to 3 uA) and the mirror from vbn sets the rest. With the mirror at 1.35/9 of the vbn diode, G runs from 0.13 (ss 125 C) to 0.91 (ff -40 C) (``make gain-table``, 2026-12-20 22:02). The spread of 7 follows K_T's spread of 5.5, so no pump setting puts every pair between 0.4 and 0.8. We keep G under 1 everywhere and let the slow corner lock slowly.

@@ -1,10 +1,9 @@
 * charge_pump: current-steering pump with its dump buffer and preset
 .subckt charge_pump up upb dn dnb enable vctrl vbuf vbn vdd vss
-xcore up upb dn dnb vctrl vbuf ndrive vbn vdd vss pump_core
-xbuffer vbuf vctrl ndrive abias vdd vss pump_buffer
+xcore up upb dn dnb vctrl vbuf nbias vbn vdd vss pump_core
+xbuffer vctrl vbuf vbuf nbias vdd vss pump_buffer
 xpreset enable vctrl vdd vss preset
 
 * estimated wire load
-cw_ndrive ndrive vss 1f
-cw_abias abias vss 1f
+cw_nbias nbias vss 1f
 .ends

@@ -31,15 +31,11 @@ Two commands do all the set-up on a fresh machine of this kind (`chip`), whose i
 
 `.ci/run` calls `make test`.
 
-More targets run single benches outside the sign-off. Their results are recorded below when they have been run.
+Four more targets run single benches at tt and are not part of the sign-off. Their results are recorded below when they have been run.
 
 | Command | What it does |
 | --- | --- |
-| `make ring` | the line's free ring at the six corner and temperature pairs: lap against vctrl, lock voltage, K_T, supply sensitivity S, tap spacing, saturation of the starving devices and power |
-| `make gain-table` | lock voltage and K_T from a free ring, then the pump's up and down currents at that voltage, the buffer's offset and the loop gain per cycle G = Icp K_T / C, at the six pairs |
-| `make window-table` | line, injection, detector and reference buffer at a fixed vctrl (at lock, 1 ns slow and 1 ns fast over 16 laps), every reference edge injected or flagged late, at the six pairs |
-| `make crossed` | the block benches at crossed corners (slow and cold at 1.98 V, fast and hot at 1.62 V, passives against transistors, sf and fs) |
-| `make preset` | the preset alone at tt, ss and ff, charging vctrl from 0 V with enable low |
+| `make preset` | the preset alone at tt, ss and ff, charging vctrl from 0 V with enable low (the start value of the convert bench) |
 | `make slow-start` | the loop bench at tt from a line slowed to vctrl = 0.7 V and enabled at once, without the preset |
 | `make enable-phases` | the loop bench at tt with its second start at three more phases of the reference |
 | `make ri-high-start` | the loop bench at tt with the ri flip-flop powered up high, and again with the first disable while ri is high after an injection |

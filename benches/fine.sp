@@ -1,6 +1,6 @@
 * fine: one hit channel on a free-running twisted ring, hits swept across one tap
 .include $ROOT/spice/hit_channel.sp
-.param vc=0.85 tdpin=2n hper=20n
+.param vc=0.75 tdpin=2n hper=100n
 
 vdd vdd 0 {vdd}
 vctrl vctrl 0 {vc}
@@ -83,176 +83,272 @@ chit hit 0 5f
 
 .control
 option klu
-save ph0 hit q0 q1 q2 q3 q4 q5 q6 q7 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 xch.a1 xch.a2 xch.a3 xch.a4 xch.a5 xch.a6 xch.a7 xch.a8 xch.a9
-let vh = @vdd[dc] / 2
-let target = 3.125e-9
-let hits = 13
+save ph0 ph8 pin hit q0 q1 q2 q3 q4 q5 q6 q7 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 xch.a1 xch.a2 xch.a3 xch.a4 xch.a5 xch.a6 xch.a7 xch.a8 xch.a9
 
-* lap period search on vctrl, secant from a guess by supply, measured on the fifth lap because the free ring drifts for four
-let vc = 0.89
-if @vdd[dc] lt 1.7
-  let vc = 1.2
-end
-if @vdd[dc] gt 1.9
-  let vc = 0.8
-end
-let vlast = 0
-let plast = 0
-let n = 0
-let period = 0
-while n lt 6
-  alterparam vc = $&vc
-  reset
-  tran 20p 16n
-  let r1 = -1
-  let r2 = -1
-  let tp = -1
-  let th = -1
-  meas tran r1 when v(ph0)=$&vh rise=4
-  meas tran r2 when v(ph0)=$&vh rise=5
-  meas tran tp when v(pin)=$&vh rise=1
-  meas tran th when v(hit)=$&vh rise=1
-  let period = r2 - r1
-  echo "search: vctrl $&vc lap $&period"
-  if abs(period - target) lt 0.002 * target
+* Vectors stay in the plot of the run that made them, so whatever passes between runs is kept as a string.
+let half = @vdd[dc] / 2
+set vh = "$&half"
+set target = 3.125e-9
+set hits = 13
+
+* lock search on the free ring: vctrl from 0.4 V up in 0.1 V steps until the lap is shorter than 3.125 ns,
+* then false position on the speed inside that bracket, bisection after two tries on one side
+* A measure runs only once the edges it asks for are counted in the run, because a failed measure keeps its
+* old value. A stopped or disordered line counts as slow and has no lap.
+set vcs = 0.4
+set refining = 0
+set locked = 0
+set vslow = -1
+set lapslow = 0
+set vfast = -1
+set lapfast = 0
+set lastside = 0
+set sameside = 0
+repeat 16
+  alter vctrl dc = $vcs
+  tran 20p 50n
+  set lapnow = 0
+  let n = length(time)
+  let up = v(ph0) gt $vh
+  let edges = up[1,n-1] - up[0,n-2]
+  let rises = nint(mean(edges gt 0) * (n - 1))
+  let upb = v(ph8) gt $vh
+  let edgesb = upb[1,n-1] - upb[0,n-2]
+  let risesb = nint(mean(edgesb gt 0) * (n - 1))
+  if rises ge 15 and risesb ge 15
+    meas tran tr12 when v(ph0)=$vh rise=12
+    meas tran tr13 when v(ph0)=$vh rise=13
+    meas tran tr14 when v(ph0)=$vh rise=14
+    meas tran tb12 when v(ph8)=$vh rise=12
+    let lap = (tr14 - tr12) / 2
+    let turn = (tb12 - tr12) / lap
+    let turn = turn - floor(turn)
+    let even = abs((tr14 - tr13) / (tr13 - tr12) - 1)
+    if lap gt 0 and even lt 0.02 and turn gt 0.25 and turn lt 0.75
+      set lapnow = "$&lap"
+      set edge = "$&tr12"
+    end
+  end
+  if $lapnow = 0
+    echo "search: vctrl $vcs V, no steady lap"
+  else
+    let lapns = $lapnow * 1e9
+    echo "search: vctrl $vcs V lap $&lapns ns"
+    let miss = abs($lapnow / $target - 1)
+    if miss lt 1e-3
+      set locked = 1
+      break
+    end
+  end
+
+  * bracket: slow side (or stopped) below, fast side above
+  let slow = 0
+  if $lapnow = 0
+    let slow = 1
+  end
+  if $lapnow gt $target
+    let slow = 1
+  end
+  if slow = 1
+    set vslow = "$vcs"
+    set lapslow = "$lapnow"
+    let side = 1
+  else
+    set vfast = "$vcs"
+    set lapfast = "$lapnow"
+    let side = 2
+  end
+  if side = $lastside
+    let count = $sameside + 1
+    set sameside = "$&count"
+  else
+    set sameside = 1
+  end
+  set lastside = "$&side"
+
+  if $refining = 0
+    if side = 1
+      let next = $vcs + 0.1
+      if next gt @vdd[dc] - 0.05
+        echo "search: the line is slower than 3.125 ns up to the supply"
+        break
+      end
+      set vcs = "$&next"
+      continue
+    end
+    if $vslow lt 0
+      echo "search: the line is faster than 3.125 ns at $vcs V, no bracket below"
+      break
+    end
+    set refining = 1
+    set sameside = 0
+  end
+
+  let next = ($vslow + $vfast) / 2
+  if $lapslow gt 0 and $sameside lt 2
+    let next = $vfast + ($vslow - $vfast) * (1 / $target - 1 / $lapfast) / (1 / $lapslow - 1 / $lapfast)
+  end
+  if abs($vslow - $vfast) lt 1e-4
+    echo "search: bracket closed at $vcs V without a lap within 0.1 %"
     break
   end
-  if period le 0
-    let vnext = vc + 0.1
-  else
-  if n = 0 or plast le 0
-    let vnext = vc + 0.03
-  else
-    let vnext = vc + (target - period) * (vc - vlast) / (period - plast)
-  end
-  end
-  let vlast = vc
-  let plast = period
-  let vc = vnext
-  if vc gt 1.6
-    let vc = 1.6
-  end
-  if vc lt 0.4
-    let vc = 0.4
-  end
-  let n = n + 1
+  set vcs = "$&next"
 end
 
-* keep the search results as strings, because vectors stay in the plot of their run
-set vcs = "$&vc"
-set r1s = "$&r1"
-set periods = "$&period"
+if $locked = 0
+  echo "lock search failed: no vctrl gives a 3.125 ns lap, so no figure is given"
+else
 
-* hits stepped by one LSB against the ring, starting a quarter tap before ph4
-let tap = period / 16
-let lsb = tap / 8
-let delay = th - tp
-let first = r2 + 3.75 * tap - delay
-let spacing = 2 * period + lsb
-let tstop = first + (hits - 1) * spacing + 2.8e-9
-alterparam tdpin = $&first
-alterparam hper = $&spacing
-reset
-tran 20p $&tstop
-let vh = @vdd[dc] / 2
-let vc = $vcs
-let r1 = $r1s
-let period = $periods
-
-let m1 = -1
-let m2 = -1
-meas tran m1 when v(ph0)=$&vh rise=5
-meas tran m2 when v(ph0)=$&vh rise=25
-if m1 gt 0 and m2 gt 0
-  let lap = (m2 - m1) / 20 * 1e9
-  echo "vctrl = $&vc"
-  echo "lap_period_ns = $&lap"
-end
-
-* fine steps at the arbiter inputs, first hit
-foreach k 1 2 3 4 5 6 7 8 9
-  let tx = -1
-  meas tran tx when v(xch.a$k)=$&vh rise=1
-  let ta$k = tx
-end
-let good = ta1 gt 0 and ta2 gt 0 and ta3 gt 0 and ta4 gt 0 and ta5 gt 0 and ta6 gt 0 and ta7 gt 0 and ta8 gt 0 and ta9 gt 0
-if good
-  let smin = 1
-  let smax = 0
-  foreach k 1 2 3 4 5 6 7 8
-    let j = $k + 1
-    let step = ta{$&j} - ta$k
-    if step lt smin
-      let smin = step
-    end
-    if step gt smax
-      let smax = step
+  * pin to hit delay from the locked search run
+  let up = v(pin) gt $vh
+  let edges = up[1,n-1] - up[0,n-2]
+  let pinrises = nint(mean(edges gt 0) * (n - 1))
+  let up = v(hit) gt $vh
+  let edges = up[1,n-1] - up[0,n-2]
+  let hitrises = nint(mean(edges gt 0) * (n - 1))
+  set delays = 0
+  if pinrises ge 1 and hitrises ge 1
+    meas tran tp when v(pin)=$vh rise=1
+    meas tran th when v(hit)=$vh rise=1
+    let delay = th - tp
+    if delay gt 0
+      set delays = "$&delay"
     end
   end
-  let smin = smin * 1e12
-  let smax = smax * 1e12
-  echo "step_min_ps = $&smin"
-  echo "step_max_ps = $&smax"
-end
-
-* code sweep, phase from the first level and count from the fine level
-set phasename = _phase
-set countname = _count
-set positionname = _position_ps
-let monotonic = 1
-let complete = 1
-let previous = -1
-foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13
-  let th = -1
-  meas tran th when v(hit)=$&vh rise=$i
-  if th lt 0
-    let complete = 0
+  if $delays = 0
+    echo "search: the channel gave no hit, so no figure is given"
   else
-    let ts = th + 2.3e-9
-    let ones = 0
-    let edges = 0
-    let qlast = -1
-    foreach k 0 1 2 3 4 5 6 7
-      let qv = -1
-      meas tran qv find v(q$k) at=$&ts
-      let bit = qv gt vh
-      if $k = 0
-        let q0bit = bit
+
+    * hits stepped by one LSB against the ring, starting a quarter tap before ph4 of lap 12
+    let tap = $lapnow / 16
+    let lsb = tap / 8
+    let first = $edge + 3.75 * tap - $delays
+    let spacing = 2 * $lapnow + lsb
+    let tstop = first + ($hits - 1) * spacing + 2.8e-9
+    set laps = "$lapnow"
+    alterparam vc = $vcs
+    alterparam tdpin = $&first
+    alterparam hper = $&spacing
+    reset
+    tran 20p $&tstop
+    let vh = $vh
+    let n = length(time)
+    let tend = time[n-1]
+
+    * the ring in the sweep run
+    let up = v(ph0) gt vh
+    let edges = up[1,n-1] - up[0,n-2]
+    let rises = nint(mean(edges gt 0) * (n - 1))
+    if rises ge 32
+      meas tran m1 when v(ph0)=$vh rise=12
+      meas tran m2 when v(ph0)=$vh rise=32
+      let lap = (m2 - m1) / 20 * 1e9
+      let vctrl = $vcs
+      echo "vctrl = $&vctrl"
+      echo "lap_period_ns = $&lap"
+    end
+
+    * fine steps at the arbiter inputs, first hit
+    let good = 1
+    foreach k 1 2 3 4 5 6 7 8 9
+      let up = v(xch.a$k) gt vh
+      let edges = up[1,n-1] - up[0,n-2]
+      let rises = nint(mean(edges gt 0) * (n - 1))
+      let ta$k = -1
+      if rises ge 1
+        meas tran tx when v(xch.a$k)=$vh rise=1
+        let ta$k = tx
       else
-        let edges = edges + abs(bit - qlast)
-      end
-      let qlast = bit
-      let ones = ones + bit
-    end
-    let count = 0
-    foreach k 0 1 2 3 4 5 6 7 8 9
-      let fv = -1
-      meas tran fv find v(f$k) at=$&ts
-      let count = count + (fv gt vh)
-    end
-    let phase = q0bit * (ones - 1) + (1 - q0bit) * (15 - ones)
-    if edges gt 1
-      let phase = -1
-      let monotonic = 0
-    end
-    let tfrom = th - 1.2 * period
-    let tref = -1
-    meas tran tref when v(ph0)=$&vh rise=last from=$&tfrom to=$&th
-    let position = (th - tref) * 1e12
-    echo "sweep_$i$phasename = $&phase"
-    echo "sweep_$i$countname = $&count"
-    echo "sweep_$i$positionname = $&position"
-    let code = 8 * phase + 9 - count
-    if previous ge 0
-      if code lt previous or code gt previous + 2
-        let monotonic = 0
+        let good = 0
       end
     end
-    let previous = code
+    if good
+      let smin = 1
+      let smax = 0
+      foreach k 1 2 3 4 5 6 7 8
+        let j = $k + 1
+        let step = ta{$&j} - ta$k
+        if step lt smin
+          let smin = step
+        end
+        if step gt smax
+          let smax = step
+        end
+      end
+      let smin = smin * 1e12
+      let smax = smax * 1e12
+      echo "step_min_ps = $&smin"
+      echo "step_max_ps = $&smax"
+    end
+
+    * code sweep, phase from the first level and count from the fine level
+    set phasename = _phase
+    set countname = _count
+    set positionname = _position_ps
+    let up = v(hit) gt vh
+    let edges = up[1,n-1] - up[0,n-2]
+    let hitrises = nint(mean(edges gt 0) * (n - 1))
+    let up = v(ph0) gt vh
+    let edges0 = up[1,n-1] - up[0,n-2]
+    let later = time[1,n-1]
+    let monotonic = 1
+    let complete = 1
+    let previous = -1
+    foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13
+      let ts = -1
+      let tfrom = -1
+      if $i le hitrises
+        meas tran th when v(hit)=$vh rise=$i
+        let ts = th + 2.3e-9
+        let tfrom = th - 1.2 * $laps
+      end
+      let before = nint(mean((edges0 gt 0) * (later gt tfrom) * (later le ts - 2.3e-9)) * (n - 1))
+      if ts le 0 or ts gt tend or tfrom le 0 or before lt 1
+        let complete = 0
+      else
+        let ones = 0
+        let flips = 0
+        let qlast = -1
+        foreach k 0 1 2 3 4 5 6 7
+          meas tran qv find v(q$k) at=$&ts
+          let bit = qv gt vh
+          if $k = 0
+            let q0bit = bit
+          else
+            let flips = flips + abs(bit - qlast)
+          end
+          let qlast = bit
+          let ones = ones + bit
+        end
+        let count = 0
+        foreach k 0 1 2 3 4 5 6 7 8 9
+          meas tran fv find v(f$k) at=$&ts
+          let count = count + (fv gt vh)
+        end
+        let phase = q0bit * (ones - 1) + (1 - q0bit) * (15 - ones)
+        if flips gt 1
+          let phase = -1
+          let monotonic = 0
+        end
+        meas tran tref when v(ph0)=$vh rise=last from=$&tfrom to=$&th
+        let position = (th - tref) * 1e12
+        echo "sweep_$i$phasename = $&phase"
+        echo "sweep_$i$countname = $&count"
+        echo "sweep_$i$positionname = $&position"
+        let code = 8 * phase + 9 - count
+        if previous ge 0
+          if code lt previous or code gt previous + 2
+            let monotonic = 0
+          end
+        end
+        let previous = code
+      end
+    end
+    if complete
+      echo "sweep_monotonic = $&monotonic"
+    end
   end
 end
-if complete
-  echo "sweep_monotonic = $&monotonic"
-end
+rusage time
 .endc
 .end

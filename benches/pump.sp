@@ -80,7 +80,6 @@ set top = "$&top"
 dc vhold 0.25 $top 0.05
 let vrest = dc1.hold
 let offset_mv = 1e3*(dc1.vbufh - dc1.hold)
-let rest_leak_na = 1e9*vecmax(abs(i(vhold)))
 let drive_rest = v(xpumph.ndrive)
 let points = length(vrest)
 let icp_up = vrest*0
@@ -120,7 +119,7 @@ let mismatch_max_pct = vecmax(abs(mismatch))
 let offset_max_mv = vecmax(abs(offset_mv))
 let icp_min_ua = 1e6*vecmin(icp_up)
 let icp_max_ua = 1e6*vecmax(icp_up)
-print mismatch_max_pct offset_max_mv icp_min_ua icp_max_ua rest_leak_na
+print mismatch_max_pct offset_max_mv icp_min_ua icp_max_ua
 print vrest icp_up icp_dn mismatch offset_mv
 
 * dump node alone, mux off

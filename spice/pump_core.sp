@@ -20,8 +20,9 @@ xsd1 vctrl dn sdn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xsd2 dump dnb sdn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Miller compensation of the buffer across the down source
-xcc dump cz sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ about 1.8 pF
-xrz cz nbias vss sky130_fd_pr__res_high_po_0p35 l=1
+* No nulling resistor: with one, its zero fell to a few MHz at ff -40 C, where the down source is strongest, and
+* the loop gain flattened out instead of crossing unity. Its right-half-plane zero sits above 100 MHz.
+xcc dump nbias sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ about 1.8 pF, unity gain near 10 MHz
 
 * dump node reservoir, the buffer's load
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ about 0.8 pF, takes a pulse's charge while the buffer catches up

@@ -15,13 +15,23 @@ rdn dn_in dn 1k
 vdnb dnb_in 0 {vdd}
 rdnb dnb_in dnb 1k
 
-* loop broken between the dump node and the buffer's input
-xcore up upb dn dnb vctrl dump ndrive vbn vdd 0 pump_core
-xbuffer inp vctrl ndrive abias vdd 0 pump_buffer
-lbreak dump inp 1e3
-cbreak inp drive 1
+* dump buffer's loop broken between its output and its inverting input, replica loop closed
+xcore up upb dn dnb vctrl dump ndrive rep vbn vdd 0 pump_core
+xamp rep vctrl ndrive abias vdd 0 pump_buffer
+xbuffer vctrl inn dump bbias vdd 0 pump_buffer
+lbreak dump inn 1e3
+cbreak inn drive 1
 vdrive drive 0 dc 0 ac 1
 cw_ndrive ndrive 0 1f
+
+* replica loop broken between the replica node and its amplifier's input, dump buffer closed
+xcorer up upb dn dnb vctrl dumpr ndriver repr vbn vdd 0 pump_core
+xampr inpr vctrl ndriver abiasr vdd 0 pump_buffer
+xbufferr vctrl dumpr dumpr bbiasr vdd 0 pump_buffer
+lbreakr repr inpr 1e3
+cbreakr inpr driver 1
+vdriver driver 0 dc 0 ac 1
+cw_ndriver ndriver 0 1f
 
 * test mux with its pad load, off or precharging
 vpre pre_in 0 0
@@ -49,7 +59,7 @@ vdnc dnc_in 0 0
 rdnc dnc_in dnc 1k
 vdnbc dnbc_in 0 {vdd}
 rdnbc dnbc_in dnbc 1k
-xcopy upc upbc dnc dnbc copy dumpc drivec vbnc vdd 0 pump_core
+xcopy upc upbc dnc dnbc copy dumpc drivec dumpc vbnc vdd 0 pump_core
 xbiasc copy vbnc vbpc vdd 0 delay_bias
 
 * closed loop from power-up, preset released at 2 us
@@ -67,7 +77,7 @@ xmux2 vctrl2 vbuf2 atest2 0 0 vdd_ramp 0 test_mux
 cpad2 atest2 0 10p
 
 * start the operating-point search near rest, or the pad's precharge path can leave it on a railed solution
-.nodeset v(dump)={vdd/2} v(inp)={vdd/2} v(atest)={vdd/2} v(vbufh)={vdd/2} v(dumpc)={vdd/2}
+.nodeset v(dump)={vdd/2} v(inn)={vdd/2} v(repr)={vdd/2} v(inpr)={vdd/2} v(atest)={vdd/2} v(vbufh)={vdd/2} v(dumpc)={vdd/2}
 
 .control
 op
@@ -123,8 +133,9 @@ print mismatch_max_pct offset_max_mv icp_min_ua icp_max_ua
 print vrest icp_up icp_dn mismatch offset_mv
 
 * dump node alone, mux off
+alter vdriver ac=0
 ac dec 40 1k 10g
-let gain = -v(dump)/v(inp)
+let gain = -v(dump)/v(inn)
 let gain_db = db(gain)
 let gain_phase = 180/pi*cph(gain)
 meas ac f_alone when gain_db=0 fall=1
@@ -138,7 +149,7 @@ set margin_alone = "$&margin_alone"
 * pad being precharged
 alter vpre dc=$supply
 ac dec 40 1k 10g
-let gain = -v(dump)/v(inp)
+let gain = -v(dump)/v(inn)
 let gain_db = db(gain)
 let gain_phase = 180/pi*cph(gain)
 meas ac f_pad when gain_db=0 fall=1
@@ -147,10 +158,32 @@ if f_pad > 0
   meas ac phase_pad find gain_phase at=f_pad
   let margin_pad = 180 + phase_pad
 end
-if $margin_alone > 0 and margin_pad > 0
+set margin_pad = "$&margin_pad"
+
+* replica loop
+alter vpre dc=0
+alter vdrive ac=0
+alter vdriver ac=1
+ac dec 40 1k 10g
+let gain = -v(repr)/v(inpr)
+let gain_db = db(gain)
+let gain_phase = 180/pi*cph(gain)
+meas ac f_replica when gain_db=0 fall=1
+let margin_replica = 0
+if f_replica > 0
+  meas ac phase_replica find gain_phase at=f_replica
+  let margin_replica = 180 + phase_replica
+end
+echo "margin_alone = $margin_alone"
+echo "margin_pad = $margin_pad"
+print margin_replica
+if $margin_alone > 0 and $margin_pad > 0 and margin_replica > 0
   let phase_margin_deg = $margin_alone
-  if margin_pad < phase_margin_deg
-    let phase_margin_deg = margin_pad
+  if $margin_pad < phase_margin_deg
+    let phase_margin_deg = $margin_pad
+  end
+  if margin_replica < phase_margin_deg
+    let phase_margin_deg = margin_replica
   end
   print phase_margin_deg
 end

@@ -1,6 +1,4 @@
-* pump_buffer: holds the dump node at vctrl through the pump's down source, a folded cascode first stage
-* The pump's down source is this amplifier's second stage, so at rest it sinks exactly what the up source
-* puts into the dump node at vctrl, and the up and down currents steered into vctrl match.
+* pump_buffer: folded-cascode amplifier of the pump, the replica leg's amplifier and the dump node's buffer
 .subckt pump_buffer inp inn out nbias vdd vss
 
 * bias current from a poly resistor, so that the cascode gate below keeps its drop over the whole vctrl range

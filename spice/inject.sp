@@ -20,14 +20,13 @@ xst clr vdd enable stq stqb vdd vss dffr
 xgo selq stqb gob vdd vss cmos_nor2 wn=0.84 wp=1.68
 xgo2 gob go vdd vss cmos_inv
 
-* arming latch, set while last_lap is high and cleared with the window or by enable low
-* last_lap is high from ph12 of lap 14 to ph12 of lap 15 and the window clears after lap 15, so set and clear
-* never meet. The ri flip-flops also stay armed while go is high, so that they let go only after go has fallen
+* arming, from sel
+* The ri flip-flops are released only once sel is up, because sel follows ri's starting state by design. An
+* arming latch set by last_lap a lap earlier let a reference edge that came before the window flip the
+* flip-flop while ri still rested high, so no edge reached element 0 and the cycle was lost unflagged.
+* A reference edge before sel is flagged late instead. The flip-flops let go after sel has fallen, so after go,
 * and the starting state can no longer return to ri.
-xarml last_lap llb vdd vss cmos_inv
-xarm1 llb armqb armq vdd vss cmos_nand2
-xarm2 armq clrb enable armqb vdd vss cmos_nand3
-xna armq go notarmed vdd vss cmos_nor2
+xna sel notarmed vdd vss cmos_inv
 xrrb notarmed enb rirb vdd vss cmos_nor2 wn=0.84 wp=1.68
 
 * reference edge: ri and rib rest high, take the starting state (ri low) from go, and flip on the reference
@@ -73,6 +72,5 @@ cw7 gob vss 2f
 cw8 rirb vss 2f
 cw9 clr vss 1f
 cw10 selq vss 1f
-cw12 armq vss 1f
 cw11 selqb vss 1f
 .ends

@@ -10,10 +10,13 @@ xfbi ph15b fbi vdd vss cmos_inv
 xdrb vdd vdd rpb drb vdd vss cmos_nand3
 xdri vdd rpi vdd dri vdd vss cmos_nand3 wn=1.26 wp=0.84
 
-* window gate, the same nand3 on both
-xgr rpi sel blockb rpn vdd vss cmos_nand3
+* window gate, the same nand3 on both, opened six gates after sel
+* rpi rests high with ri and falls only once the copy path has taken its starting state, four stages after the
+* replica, while sel comes two inverters after it. Gated by sel itself, rp glitched at every window opening and
+* set the up flip-flop there, so the loop settled fb against sel, 1.3 to 1.9 ns from the reference.
+xgr rpi sd6 blockb rpn vdd vss cmos_nand3
 xgr2 rpn rp vdd vss cmos_inv
-xgf fbi sel blockb fbn vdd vss cmos_nand3
+xgf fbi sd6 blockb fbn vdd vss cmos_nand3
 xgf2 fbn fbg vdd vss cmos_inv
 
 * state flip-flops, out of reset from selq (a replica stage before sel) until sel has cleared
@@ -29,10 +32,10 @@ xk upq dnq kill1 vdd vss cmos_nand2 wn=1.68 wp=0.84
 xk2 kill1 kill2 vdd vss cmos_inv wn=0.84 wp=2.52
 xk3 kill2 killb vdd vss cmos_inv wn=2.52 wp=2.52
 
-* outputs; up also carries the fixed pulse (xb low)
-xua upq killb ua vdd vss cmos_nand2 wn=1.68 wp=2.52
-xda dnq killb da vdd vss cmos_nand2 wn=1.68 wp=2.52
-xuo ua xb uo vdd vss cmos_nand2 wn=1.68 wp=2.52
+* outputs; up also carries the late pulse (xb or lpb low)
+xua upq killb blockb ua vdd vss cmos_nand3 wn=2.52 wp=2.52     $ block also ends an up already set by a reference copy that
+xda dnq killb blockb da vdd vss cmos_nand3 wn=2.52 wp=2.52     $ passed while the late flag saw the ri flip-flop unarmed
+xuo ua xb lpb uo vdd vss cmos_nand3 wn=2.52 wp=2.52
 
 * drivers: on both sides the switch to vctrl turns first and the switch to the dump node one stage later, so
 * the two pairs start and end alike; sized for the 10 um pfet and 4 um nfet switches
@@ -45,17 +48,22 @@ xdb dn dnb vdd vss cmos_inv wn=1.26 wp=2.52
 xlr rirb rirbn vdd vss cmos_inv
 xlt ref_late rirbn enable late lateb vdd vss dffr
 
-* block the detector from then until the next injection is done, and give up a fixed pulse instead
+* block the detector from then until the next injection is done, and give up instead from the late reference
+* edge until ph15 rises in lap 15, which is the line's lag. A pulse that began only at sel was 0.8 ns whatever
+* the lag, and a slow line crept in by 2 mV of vctrl every other cycle.
 xhd1 sel sd1 vdd vss cmos_inv
 xhd2 sd1 sd2 vdd vss cmos_inv
 xhd3 sd2 sd3 vdd vss cmos_inv                   $ two more stages: with two, the clock and the reset release
 xhd4 sd3 sd4 vdd vss cmos_inv                   $ both came three gates after sel, and at ss -40 C hold never set
 xhrb sel enable hrbn vdd vss cmos_nand2
 xhrb2 hrbn hrb vdd vss cmos_inv
+xhd5 sd4 sd5 vdd vss cmos_inv
+xhd6 sd5 sd6 vdd vss cmos_inv
 xhold sd4 late hrb hold holdb vdd vss dffr      $ clocked after its reset lets go, so the window's own edge sets it
 xbk1 late hold blockb vdd vss cmos_nor2
 xbk2 blockb block vdd vss cmos_inv
 xx block sel ph15b xb vdd vss cmos_nand3
+xlp late sd1 lpb vdd vss cmos_nand2
 
 * estimated wire loads
 cw1 rp vss 1f
@@ -67,4 +75,5 @@ cw6 dn vss 2f
 cw7 upb vss 2f
 cw8 dnb vss 2f
 cw9 uo vss 0.5f
+cw10 lpb vss 0.5f
 .ends

@@ -32,7 +32,7 @@ vdn dn_in 0 0
 rdn dn_in dn 1k
 vdnb dnb_in 0 {vdd}
 rdnb dnb_in dnb 1k
-xcopy up upb dn dnb copy dumpc drive cvbn vdd 0 pump_core
+xcopy up upb dn dnb copy dumpc drive dumpc cvbn vdd 0 pump_core
 
 * loop filter alone, for its capacitance
 vfilter filter 0 dc 0.9 ac 1

@@ -1,32 +1,38 @@
 * inject: arming, injection window and reference edge for element 0, with its detector copy
-.subckt inject ref_int ref_copy ph0b ph11b fbi last_lap enable vbn vbp sel selb selq rirb ri rib rp_tap vdd vss
+.subckt inject ref_int ref_copy ph0b ph4b ph11b fbi last_lap enable vbn vbp sel selb selq rirb ri rib rp_tap vdd vss
 
 * enable complement
 xen enable enb vdd vss cmos_inv
 
-* window: a latch set in lap 15 while ph0b is high and ph11 low (ph8 to ph11) and cleared once ri, fb and sel
-* are all high or by enable low. last_lap is high from ph12 of lap 14 to ph12 of lap 15, so it meets the set
-* window of lap 15 alone, and the latch sets about four gates after ph8 where a flip-flop took eight.
-xset ph0b ph11b last_lap setb vdd vss cmos_nand3 wn=1.26 wp=0.84
+* ri window: a latch set in lap 15 from ph0 to ph4 (ph0 high, ph4 low, last_lap high), cleared once ri, fb
+* and sel are all high or by enable low. ri takes its starting state here, between element 0's two edges of
+* the lap, because the arming that follows must come well before the reference edge. Set from ph8, as sel is,
+* the flip-flops were armed only 0.3 ns before fb at tt, after the reference edge of a locked loop.
+xph0 ph0b ph0 vdd vss cmos_inv
+xseta ph0 ph4b last_lap setab vdd vss cmos_nand3 wn=1.26 wp=0.84
 xclr ri_tap fbi sel clrb vdd vss cmos_nand3 wn=1.26 wp=0.84
 xclr2 clrb clr vdd vss cmos_inv
-xsq setb selqb selq vdd vss cmos_nand2 wn=1.28 wp=1.68
-xsqb selq clrb enable selqb vdd vss cmos_nand3
+xaq setab aqb aq vdd vss cmos_nand2 wn=1.28 wp=1.68
+xaqb aq clrb enable aqb vdd vss cmos_nand3
 
 * start window, from enable low until the first injection is done
 xst clr vdd enable stq stqb vdd vss dffr
 
-* window request, selq or the start window, and its complement for the ri and sel paths
-xgo selq stqb gob vdd vss cmos_nor2 wn=0.84 wp=1.68
+* ri window or the start window, and its complement for the ri and arming paths
+xgo aq stqb gob vdd vss cmos_nor2 wn=0.84 wp=1.68
 xgo2 gob go vdd vss cmos_inv
 
-* arming, from sel
-* The ri flip-flops are released only once sel is up, because sel follows ri's starting state by design. An
-* arming latch set by last_lap a lap earlier let a reference edge that came before the window flip the
-* flip-flop while ri still rested high, so no edge reached element 0 and the cycle was lost unflagged.
-* A reference edge before sel is flagged late instead. The flip-flops let go after sel has fallen, so after go,
-* and the starting state can no longer return to ri.
-xna sel notarmed vdd vss cmos_inv
+* arming: the same gate and replica as ri and one inverter, so the flip-flops are released only after ri has
+* taken its starting state, and let go only after go has fallen, so the state cannot return to ri. A reference
+* edge before the arming is flagged late by the detector.
+xaa gob vss aa vdd vss cmos_nor2 wn=0.84 wp=1.68
+xaab go vss aab vdd vss cmos_nor2 wn=0.84 wp=1.68
+xa1 aa aab vss vdd vss vdd a1 a1b vbn vbp vdd vss delay_element
+xam a1b notarmed vdd vss cmos_inv wn=0.84 wp=1.68
+xamb a1 a1m vdd vss cmos_inv wn=0.84 wp=1.68          $ the same load on a1
+xarm notarmed armed vdd vss cmos_inv
+xa1l a1 a1l vdd vss tap_buffer                         $ the replica's outputs carry a line node's tap load
+xa1bl a1b a1bl vdd vss tap_buffer
 xrrb notarmed enb rirb vdd vss cmos_nor2 wn=0.84 wp=1.68
 
 * reference edge: ri and rib rest high, take the starting state (ri low) from go, and flip on the reference
@@ -38,9 +44,17 @@ xrt ri ri_tap vdd vss tap_buffer                    $ ri carries fb's load, elem
 xrtb rib rib_tap vdd vss tap_buffer                 $ the same on rib
 xrtl rib_tap rib_load vdd vss cmos_inv              $ the tap's unit inverter
 
-* sel path: the same gate and replica as ri and then two inverters, so sel follows ri by a designed margin
-xsa gob vss sa vdd vss cmos_nor2 wn=0.84 wp=1.68
-xsab go vss sab vdd vss cmos_nor2 wn=0.84 wp=1.68
+* sel window: a latch set in lap 15 from ph8 to ph11 (ph0 low, ph11 low) once armed, after element 0's
+* mid-lap edge, and cleared with the ri window
+xsetb ph0b ph11b armed setb vdd vss cmos_nand3 wn=1.26 wp=0.84
+xsq setb selqb selq vdd vss cmos_nand2 wn=1.28 wp=1.68
+xsqb selq clrb enable selqb vdd vss cmos_nand3
+xgs selq stqb gsb vdd vss cmos_nor2 wn=0.84 wp=1.68
+xgs2 gsb gs vdd vss cmos_inv
+
+* sel path: the same gate and replica as ri and then two inverters
+xsa gsb vss sa vdd vss cmos_nor2 wn=0.84 wp=1.68
+xsab gs vss sab vdd vss cmos_nor2 wn=0.84 wp=1.68
 xs1 sa sab vss vdd vss vdd s1 s1b vbn vbp vdd vss delay_element
 xsm s1b s1m vdd vss cmos_inv wn=0.84 wp=1.68
 xsmb s1 s1mb vdd vss cmos_inv wn=0.84 wp=1.68
@@ -73,4 +87,7 @@ cw8 rirb vss 2f
 cw9 clr vss 1f
 cw10 selq vss 1f
 cw11 selqb vss 1f
+cw12 aq vss 1f
+cw13 aqb vss 1f
+cw14 armed vss 1f
 .ends

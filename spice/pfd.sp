@@ -10,13 +10,13 @@ xfbi ph15b fbi vdd vss cmos_inv
 xdrb vdd vdd rpb drb vdd vss cmos_nand3
 xdri vdd rpi vdd dri vdd vss cmos_nand3 wn=1.26 wp=0.84
 
-* window gate, the same nand3 on both, opened six gates after sel
-* rpi rests high with ri and falls only once the copy path has taken its starting state, four stages after the
-* replica, while sel comes two inverters after it. Gated by sel itself, rp glitched at every window opening and
-* set the up flip-flop there, so the loop settled fb against sel, 1.3 to 1.9 ns from the reference.
-xgr rpi sd6 blockb rpn vdd vss cmos_nand3
+* window gate, the same nand3 on both, opened two gates after sel
+* rpi rests high with ri and must have fallen before the gate opens. When ri and sel took their states from
+* one window, rp glitched at every opening and set the up flip-flop there, and the loop settled fb against
+* sel, 1.3 to 1.9 ns from the reference.
+xgr rpi sd2 blockb rpn vdd vss cmos_nand3
 xgr2 rpn rp vdd vss cmos_inv
-xgf fbi sd6 blockb fbn vdd vss cmos_nand3
+xgf fbi sd2 blockb fbn vdd vss cmos_nand3
 xgf2 fbn fbg vdd vss cmos_inv
 
 * state flip-flops, out of reset from selq (a replica stage before sel) until sel has cleared
@@ -57,8 +57,6 @@ xhd3 sd2 sd3 vdd vss cmos_inv                   $ two more stages: with two, the
 xhd4 sd3 sd4 vdd vss cmos_inv                   $ both came three gates after sel, and at ss -40 C hold never set
 xhrb sel enable hrbn vdd vss cmos_nand2
 xhrb2 hrbn hrb vdd vss cmos_inv
-xhd5 sd4 sd5 vdd vss cmos_inv
-xhd6 sd5 sd6 vdd vss cmos_inv
 xhold sd4 late hrb hold holdb vdd vss dffr      $ clocked after its reset lets go, so the window's own edge sets it
 xbk1 late hold blockb vdd vss cmos_nor2
 xbk2 blockb block vdd vss cmos_inv

@@ -74,8 +74,8 @@ set hits = 18
 * At each stop vctrl takes a secant step on the speed (target over lap, less one), or a false-position step once
 * the lock is bracketed, halved after two steps on one side. After a step the lap settles with the line's bias,
 * by a factor of about 0.55 a lap, so the run goes on for two to seven laps by the size of the step and then the
-* lap is read over three more. A stopped or disordered line counts as slow. Once the speed is within 0.8 %, the
-* last secant step leads straight into the sweep, and the lap over the sweep is checked against 0.1 % there.
+* lap is read over three more. A stopped or disordered line counts as slow. The sweep follows a lap within
+* 0.07 %, and the post script checks the lap over the sweep against 0.1 %.
 set vcs = 0.75
 set locked = 0
 set vslow = -1
@@ -158,17 +158,6 @@ repeat 10
     set sameside = 1
   end
   set lastside = "$&side"
-
-  * last step straight into the sweep, on the secant of two laps within 8 % of lock
-  if $lapnow gt 0 and $vlast ge 0
-    if abs(speed) lt 8e-3 and abs($speedlast) lt 0.08 and abs(speed - $speedlast) gt 1e-6
-      let next = $vcs - speed * ($vcs - $vlast) / (speed - $speedlast)
-      set vcs = "$&next"
-      alter vctrl dc = $vcs
-      set locked = 1
-      break
-    end
-  end
 
   * next vctrl, the first step on a speed slope of 4.5 per volt
   if $lapnow = 0

@@ -76,23 +76,33 @@ def sweep(columns, vdd):
     return records
 
 
+def sync_edges(records):
+    """Index of the sync edge that each hit is compared with, counted from the first hit.
+
+    Within one sync edge every arbiter's margin falls by about the hit spacing from hit to hit, and it jumps up
+    by about a tap less that when the sync select moves on to the next tap.
+    """
+    groups = [0]
+    for previous, record in zip(records, records[1:]):
+        changes = sorted(late - early for early, late in zip(previous["margins"], record["margins"])
+                         if early is not None and late is not None)
+        if not changes:
+            raise ValueError(f"no arbiter input margin at {record['hit'] * 1e9:.3f} ns")
+        groups.append(groups[-1] + (changes[len(changes) // 2] > 0))
+    return groups
+
+
 def transitions(records):
-    """Hit position of every arbiter flip seen between two hits in one tap, grouped by tap.
+    """Hit position of every arbiter flip seen between two hits on one sync edge, grouped by sync edge.
 
     A flip is placed where its arbiter's input margin, linear in the hit position, crosses zero between
     the two hits. A flip the wrong way, or one more than half a hit spacing outside its two hits, is an error.
     """
-    taps = []
-    for previous, record in zip(records, records[1:]):
-        if previous["phase"] is None or record["phase"] is None:
-            raise ValueError(f"first-level code broken near {record['hit'] * 1e9:.3f} ns")
-        if record["phase"] != previous["phase"]:
-            if record["phase"] != (previous["phase"] + 1) % 16:
-                raise ValueError(f"phase steps from {previous['phase']} to {record['phase']}")
-            taps.append({})
+    groups = sync_edges(records)
+    taps = [{} for _ in range(groups[-1] + 1)]
+    for index, (previous, record) in enumerate(zip(records, records[1:])):
+        if groups[index + 1] != groups[index]:
             continue
-        if not taps:
-            taps.append({})
         spacing = record["position"] - previous["position"]
         for k in range(ARBITERS):
             if previous["bits"][k] == record["bits"][k]:
@@ -105,12 +115,12 @@ def transitions(records):
             fraction = early / (early - late)
             if not -0.5 <= fraction <= 1.5:
                 raise ValueError(f"arbiter {k} decided {fraction:.2f} hit spacings from its margin's zero")
-            taps[-1][k] = previous["position"] + fraction * spacing
+            taps[groups[index]][k] = previous["position"] + fraction * spacing
     return taps
 
 
 def steps(taps):
-    """Distance between the flips of neighbouring arbiters seen in the same tap."""
+    """Distance between the flips of neighbouring arbiters seen on the same sync edge."""
     found = []
     for flips in taps:
         for k in range(ARBITERS - 1):
@@ -119,10 +129,19 @@ def steps(taps):
     return found
 
 
-def whole_tap(records):
-    """True when some phase is entered and left inside the sweep."""
-    changes = sum(a["phase"] != b["phase"] for a, b in zip(records, records[1:]))
-    return changes >= 2
+def code(record):
+    """Phase and fine count as one code, or None for a broken first-level thermometer."""
+    if record["phase"] is None:
+        return None
+    return 8 * record["phase"] + ARBITERS - 1 - sum(record["bits"])
+
+
+def monotonic(records):
+    """True when every code is at most two above the one before, modulo the 128 codes of a lap."""
+    codes = [code(record) for record in records]
+    if None in codes:
+        return False
+    return all((later - earlier) % 128 <= 2 for earlier, later in zip(codes, codes[1:]))
 
 
 def report(columns, vdd):
@@ -134,20 +153,18 @@ def report(columns, vdd):
     lap = lap_period(columns, vdd, records[0]["hit"])
     lines.append(f"lap_period_ns = {lap * 1e9:.6f}")
     for number, record in enumerate(records, start=1):
-        if record["phase"] is not None:
-            code = 8 * record["phase"] + ARBITERS - 1 - sum(record["bits"])
-            lines.append(f"sweep_{number}_code = {code}")
+        if code(record) is not None:
+            lines.append(f"sweep_{number}_code = {code(record)}")
         lines.append(f"sweep_{number}_position_ps = {record['position'] * 1e12:.2f}")
+    lines.append(f"sweep_monotonic = {int(monotonic(records))}")
     if abs(lap / LAP - 1) > LOCK_TOLERANCE:
         return lines, f"the lap of {lap * 1e9:.4f} ns is more than 0.1 % from lock"
-    if not whole_tap(records):
+    if sync_edges(records)[-1] < 2:
         return lines, "the sweep did not cross a whole tap"
     try:
         found = steps(transitions(records))
     except ValueError as error:
-        lines.append("sweep_monotonic = 0")
         return lines, str(error)
-    lines.append("sweep_monotonic = 1")
     lines.append(f"step_count = {len(found)}")
     if len(found) < MIN_STEPS:
         return lines, f"only {len(found)} steps seen"

@@ -40,12 +40,13 @@ def sample(points, time):
     return values
 
 
-def bench(steps, lap=LAP, hits=18, spacing_lsb=1.0, flip_back=None):
+def bench(steps, lap=LAP, hits=18, spacing_lsb=1.0, flip_back=None, phase_lead=0.0):
     """A sweep on an ideal line: hits move by spacing_lsb a hit, arbiter k decides on its input margin.
 
     Arbiter k's async input comes ASYNC_BASE plus the first k steps after its hit, and its sync input comes
     SYNC_DELAY after the tap edge that follows the hit's tap. With the sync path set half a step after arbiter 0,
-    arbiters 1 to 8 flip inside every tap. The first hit leads in, with its async inputs 30 ps early.
+    arbiters 1 to 8 flip inside every tap. The first hit leads in, with its async inputs 30 ps early. The first
+    level moves on to the next phase phase_lead before the sync select does.
     """
     delays = [ASYNC_BASE]
     for step in steps:
@@ -70,7 +71,7 @@ def bench(steps, lap=LAP, hits=18, spacing_lsb=1.0, flip_back=None):
         tap_edge = hit - offset + (tap + 1) * TAP
         add_edge(points["v(hit)"], hit, True)
         add_edge(points["v(hit)"], hit + 4e-9 if number + 1 == len(hit_times) else hit + 3e-9, False)
-        phase = tap % 16
+        phase = int(((hit - RING_START - BOUNDARY + phase_lead) % lap) // TAP) % 16
         q = [k <= phase for k in range(8)] if phase < 8 else [k > phase - 8 for k in range(8)]
         for k in range(8):
             if q[k] != (points[f"v(q{k})"][-1][1] > VDD / 2):
@@ -148,8 +149,16 @@ def test_short_sweep_gives_no_steps():
 def test_arbiter_flipping_back_gives_no_steps():
     lines, problem = fm.report(bench(UNEVEN, flip_back=(9, 5)), VDD)
     assert "step_min_ps" not in figures(lines)
-    assert figures(lines)["sweep_monotonic"] == 0
-    assert problem
+    assert "flips back" in problem
+
+
+def test_steps_on_sync_edges_when_the_phase_leads():
+    lines, problem = fm.report(bench(UNEVEN, phase_lead=30e-12), VDD)
+    values = figures(lines)
+    assert problem is None
+    assert values["sweep_monotonic"] == 0
+    assert values["step_min_ps"] == pytest.approx(21.0, abs=0.05)
+    assert values["step_max_ps"] == pytest.approx(27.5, abs=0.05)
 
 
 def test_missing_column_fails(uneven):

@@ -71,11 +71,10 @@ set target = 3.125e-9
 set hits = 18
 
 * lock search in one transient
-* At each stop vctrl takes a secant step on the speed (target over lap, less one), or a false-position step once
-* the lock is bracketed, halved after two steps on one side. After a step the lap settles with the line's bias,
-* by a factor of about 0.55 a lap, so the run goes on for two to seven laps by the size of the step and then the
-* lap is read over three more. A stopped or disordered line counts as slow. The sweep follows a lap within
-* 0.07 %, and the post script checks the lap over the sweep against 0.1 %.
+* At each stop vctrl takes a step on the speed (target over lap, less one). After a step the lap settles with
+* the line's bias, by a factor of about 0.55 a lap, so the run goes on for two to eight laps by the size of the
+* step and then the lap is read over three more. A stopped or disordered line counts as slow. The sweep follows
+* a lap within 0.07 %, and the post script checks the lap over the sweep against 0.1 %.
 set vcs = 0.75
 set locked = 0
 set vslow = -1
@@ -84,6 +83,7 @@ set vfast = -1
 set speedfast = 0
 set vlast = -1
 set speedlast = 0
+set slope = 4.5
 set lastside = 0
 set sameside = 0
 alter vctrl dc = $vcs
@@ -159,22 +159,30 @@ repeat 10
   end
   set lastside = "$&side"
 
-  * next vctrl, the first step on a speed slope of 4.5 per volt
+  * next vctrl on the speed's slope, 4.5 per volt until two readings at least 5 mV apart give it
+  * Readings close together are left out of the slope, because a lap that is still settling bends it. A step
+  * that leaves the bracket is replaced by false position, halved after two steps on one side.
   if $lapnow = 0
     let next = $vcs + 0.1
   else
+    if $vlast ge 0
+      if abs($vcs - $vlast) gt 5e-3 and abs(speed - $speedlast) gt 1e-6
+        let gain = (speed - $speedlast) / ($vcs - $vlast)
+        if gain gt 0
+          set slope = "$&gain"
+        end
+      end
+    end
+    let next = $vcs - speed / $slope
+    if abs(next - $vcs) gt 0.15
+      let next = $vcs + 0.15 * (next - $vcs) / abs(next - $vcs)
+    end
     if $vslow ge 0 and $vfast ge 0 and $speedslow lt 0
-      let next = ($vslow + $vfast) / 2
-      if $sameside lt 3
-        let next = $vslow + ($vfast - $vslow) * $speedslow / ($speedslow - $speedfast)
-      end
-    else
-      let next = $vcs - speed / 4.5
-      if $vlast ge 0 and abs(speed - $speedlast) gt 1e-6
-        let next = $vcs - speed * ($vcs - $vlast) / (speed - $speedlast)
-      end
-      if abs(next - $vcs) gt 0.15
-        let next = $vcs + 0.15 * (next - $vcs) / abs(next - $vcs)
+      if (next - $vslow) * (next - $vfast) ge 0
+        let next = ($vslow + $vfast) / 2
+        if $sameside lt 3
+          let next = $vslow + ($vfast - $vslow) * $speedslow / ($speedslow - $speedfast)
+        end
       end
     end
     set vlast = "$vcs"
@@ -189,17 +197,17 @@ repeat 10
     break
   end
   if $vslow ge 0 and $vfast ge 0
-    if abs($vslow - $vfast) lt 1e-4
+    if abs($vslow - $vfast) lt 2e-5
       echo "search: bracket closed at $vcs V without a steady lap at lock"
       break
     end
   end
   * wait for the bias to settle within about 3e-4 of the lap before the three laps that are read
-  let wait = 7
+  let wait = 8
   if $lapnow gt 0
     let wait = ln(abs(speed) / 3e-4 + 1e-6) / 0.6
-    if wait gt 7
-      let wait = 7
+    if wait gt 8
+      let wait = 8
     end
     if wait lt 2
       let wait = 2

@@ -118,3 +118,19 @@ The preset's replica of the new control leg holds the line 21.8 % fast at tt 125
 Loop gain set by the pump's floor
 ---------------------------------
 With the new bias, the pump's resistor floor (res_high_po, l = 100) carried about 16 uA, most of the pump's reference, so the pump current followed the floor resistor and the supply and not the line. The gain table gave G = Icp K_T / C from 0.24 (ss 125 C) to 2.14 (ff -40 C), and above 1 the loop rings. The floor is now l = 600 (2 to 3 uA) and the mirror from vbn sets the rest. With the mirror at 1.35/9 of the vbn diode, G runs from 0.13 (ss 125 C) to 0.91 (ff -40 C) (``make gain-table``, 2026-12-20 22:02). The spread of 7 follows K_T's spread of 5.5, so no pump setting puts every pair between 0.4 and 0.8. We keep G under 1 everywhere and let the slow corner lock slowly.
+
+Fine steps read from one hit
+----------------------------
+The fine bench used to give its steps as the differences between the arrival times of neighbouring async fine elements for a single hit. Read from the code transitions of a sweep, the steps come out wider, most of all at -40 C. In the fine run at tt 27 C of 2026-12-21 02:11 the element arrivals differed by 19.1 to 20.6 ps, while the transitions lay 20.5 to 26.9 ps apart, and at tt -40 C (02:18) the transitions reached 30.0 ps against the 29.30 ps limit. Within one tap the async elements get faster as the hit moves later (arbiter 5's by about 17 ps over the tap at tt 27 C) while the sync edge stays put, so each LSB of hit moves an arbiter's margin by only about 0.8 LSB. The sync and async fine elements share the channel's bias copy, and the sync elements' edge kicks vbn while the async edges are still on their way (L11). The fine element's starving nfet is now 17.1 um, 0.95 of the line's instead of 0.875, which brought the widest step at -40 C to 26.9 ps at tt and 27.5 ps at ss (runs of 02:33), and to 28.2 and 26.6 ps in the runs at commit 2dd8cd3 (03:20 and 03:25). It also lowers the narrowest steps, and the separate bias copies for the sync and async fine elements remain the fix.
+
+Fine hits remembering the hit before
+------------------------------------
+In the fine run at ss 125 C of 2026-12-21 02:26 the first hit of the sweep read its arbiters' margins about 18 ps off the trend of the hits after it, which gave one step of 29.5 ps among steps of 17 to 19 ps. The first hit finds the channel's bias at rest, while every later hit, 6.3 ns after the one before, finds it still recovering. The sweep now leads in with one hit that is not scored, so every scored hit follows another by 6.3 ns. In use a channel's hits come far apart, so the bias at rest is the case that counts, and the steps with a rested bias have not been measured.
+
+Fine lock search over its CPU budget
+------------------------------------
+A fine run took about 15 CPU-minutes. Its lock search ran the whole deck, channel included, for up to 16 transients of 50 ns, each from the initial condition, and a reset then rebuilt the netlist for the sweep at about 40 s of CPU. Two cheaper forms failed. A ``.if`` around the channel, to search on the line alone, makes ngspice evaluate every ``.param`` in file order, and the kit's model files use parameters that later files define, so the run stops with "Undefined parameter" and "Cannot compute substitute". A shorter transient reads a wrong lap, because after a start or a step of vctrl the lap settles with the line's bias by a factor of only about 0.55 a lap (a line alone at tt 27 C and 0.75 V ran its first laps 176, 112, 69 and 41 ps longer than the settled 2.800 ns). The bench now runs one transient with stops and no reset. At each stop it reads the last three laps, steps vctrl on the speed's slope, and waits two to eight laps by the size of the step. The slope is taken only from readings at least 5 mV apart. False position with a halving after two steps on one side took eight stops at ff 125 C (2026-12-21 03:02), where one halving threw the speed from -0.11 % to +0.9 %. A secant on the last two readings took seven stops at tt 125 C (03:09), because a reading taken while the lap still settles bends the slope of two close points (-0.34 % at 0.6979 V and -0.24 % at 0.6991 V gave 0.84 per volt against about 4). The sweep starts once a lap reads within 0.07 %, and the post script checks the lap over the sweep against 0.1 %. In the six fine runs at commit 2dd8cd3 (2026-12-21 03:14 to 03:31) the search took four or five stops and a run took 4.6 to 5.9 CPU-minutes. Going straight from a secant step into the sweep saved one stop, but at tt -40 C (2026-12-21 02:40) a step taken from 0.68 % left the sweep's lap 0.16 % slow, so the post script gave no steps. An ``.ic`` on a node that is a port of the line block (``xline.y7``) is ignored with a warning that voids the run, so the deck names it by its net (``fb``).
+
+First level ahead of the sync select
+------------------------------------
+In the fine run at ss -40 C of 2026-12-21 02:40 one hit read phase 6 from the first level while the sync select still took phase 5's tap, so its fine count said the end of a tap and the code read 56 between 47 and 50. The spare steps absorb one step each way, and here the first-level boundary led the sync select's by more. The post script now groups the arbiter flips by the sync edge they were compared with, so the steps are still read, and it prints ``sweep_monotonic = 0`` for such a sweep. The sync elements' three unit loads were chosen on the first-cut element, and their offset against the first level has not been set again for the present fine element, so this stays open with the tap-boundary DNL.

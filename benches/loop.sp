@@ -15,12 +15,12 @@ rref ref_in ref 50
 * two starts, each with its own window
 * The filter starts discharged and the preset charges it while enable is low. The first enable comes 5 ns
 * before a reference edge with the reference low, the second 30 ns before one with the reference high.
-* Each window ends 4 ns after the tenth reference edge that follows the first edge at least 1 us after its
-* enable, so a lock can be shown up to 1.005 us (first start) and 1.03 us (second start) after enable.
+* Each window ends 4 ns after the tenth reference edge that follows the first edge at least 0.7 us after its
+* enable, so a lock can be shown up to 0.705 us (first start) and 0.73 us (second start) after enable.
 * Between the starts enable stays low for 216 ns, long enough for the preset to take vctrl most of the way
 * back. The make targets move the starts, the initial vctrl, the supply ramp and the power-up state of the
 * ri flip-flop.
-.param enable1 = 632.5n disable = 2091.5n enable2 = 2307.5n tstop = 3791.5n
+.param enable1 = 632.5n disable = 1791.5n enable2 = 2007.5n tstop = 3191.5n
 .param vinit = 0 tramp = 50n rihigh = 0
 ven en_in 0 pwl(0 0 {enable1} 0 {enable1 + 1e-10} {vdd} {disable} {vdd} {disable + 1e-10} 0 {enable2} 0 {enable2 + 1e-10} {vdd})
 ren en_in enable 50

@@ -77,7 +77,7 @@ xmux2 vctrl2 vbuf2 atest2 0 0 vdd_ramp 0 test_mux
 cpad2 atest2 0 10p
 
 * start the operating-point search near rest, or the pad's precharge path can leave it on a railed solution
-.nodeset v(dump)={vdd/2} v(inn)={vdd/2} v(repr)={vdd/2} v(inpr)={vdd/2} v(atest)={vdd/2} v(vbufh)={vdd/2} v(dumpc)={vdd/2}
+.nodeset v(dump)={vdd/2} v(inn)={vdd/2} v(repr)={vdd/2} v(inpr)={vdd/2} v(ndrive)=0.5 v(ndriver)=0.5 v(atest)={vdd/2} v(vbufh)={vdd/2} v(dumpc)={vdd/2}
 
 .control
 op
@@ -86,52 +86,7 @@ set supply = "$&supply"
 let top = v(vdd) - 0.3
 set top = "$&top"
 
-* steered currents and the buffer's offset at rest, from 0.25 V to vdd - 0.3 V in 50 mV steps
-dc vhold 0.25 $top 0.05
-let vrest = dc1.hold
-let offset_mv = 1e3*(dc1.vbufh - dc1.hold)
-let drive_rest = v(xpumph.ndrive)
-let points = length(vrest)
-let icp_up = vrest*0
-let icp_dn = vrest*0
-let k = 0
-while k < points
-  let vk = vrest[k]
-  let dk = drive_rest[k]
-  let bk = dc1.vbufh[k]
-  set vk = "$&vk"
-  set dk = "$&dk"
-  set bk = "$&bk"
-  alter vcopy dc = $vk
-  alter vdrivec dc = $dk
-  alter vdumpc dc = $bk
-  alter vupc dc = $supply
-  alter vupbc dc = 0
-  op
-  let iu = i(vcopy)
-  set iu = "$&iu"
-  alter vupc dc = 0
-  alter vupbc dc = $supply
-  alter vdnc dc = $supply
-  alter vdnbc dc = 0
-  op
-  let id = -i(vcopy)
-  set id = "$&id"
-  alter vdnc dc = 0
-  alter vdnbc dc = $supply
-  setplot dc1
-  let icp_up[k] = $iu
-  let icp_dn[k] = $id
-  let k = k + 1
-end
-let mismatch = 100*(icp_dn - icp_up)/((icp_dn + icp_up)/2)
-let mismatch_max_pct = vecmax(abs(mismatch))
-let offset_max_mv = vecmax(abs(offset_mv))
-let icp_min_ua = 1e6*vecmin(icp_up)
-let icp_max_ua = 1e6*vecmax(icp_up)
-print mismatch_max_pct offset_max_mv icp_min_ua icp_max_ua
-print vrest icp_up icp_dn mismatch offset_mv
-
+* loop gains first, from the operating point that the nodesets start
 * dump node alone, mux off
 alter vdriver ac=0
 ac dec 40 1k 10g
@@ -187,6 +142,54 @@ if $margin_alone > 0 and $margin_pad > 0 and margin_replica > 0
   end
   print phase_margin_deg
 end
+
+
+* steered currents and the buffer's offset at rest, from 0.25 V to vdd - 0.3 V in 50 mV steps
+dc vhold 0.25 $top 0.05
+set dcplot = "$curplot"
+let vrest = hold
+let offset_mv = 1e3*(vbufh - hold)
+let drive_rest = v(xpumph.ndrive)
+let points = length(vrest)
+let icp_up = vrest*0
+let icp_dn = vrest*0
+let k = 0
+while k < points
+  let vk = vrest[k]
+  let dk = drive_rest[k]
+  let bk = vbufh[k]
+  set vk = "$&vk"
+  set dk = "$&dk"
+  set bk = "$&bk"
+  alter vcopy dc = $vk
+  alter vdrivec dc = $dk
+  alter vdumpc dc = $bk
+  alter vupc dc = $supply
+  alter vupbc dc = 0
+  op
+  let iu = i(vcopy)
+  set iu = "$&iu"
+  alter vupc dc = 0
+  alter vupbc dc = $supply
+  alter vdnc dc = $supply
+  alter vdnbc dc = 0
+  op
+  let id = -i(vcopy)
+  set id = "$&id"
+  alter vdnc dc = 0
+  alter vdnbc dc = $supply
+  setplot $dcplot
+  let icp_up[k] = $iu
+  let icp_dn[k] = $id
+  let k = k + 1
+end
+let mismatch = 100*(icp_dn - icp_up)/((icp_dn + icp_up)/2)
+let mismatch_max_pct = vecmax(abs(mismatch))
+let offset_max_mv = vecmax(abs(offset_mv))
+let icp_min_ua = 1e6*vecmin(icp_up)
+let icp_max_ua = 1e6*vecmax(icp_up)
+print mismatch_max_pct offset_max_mv icp_min_ua icp_max_ua
+print vrest icp_up icp_dn mismatch offset_mv
 
 * start-up and the offset held once settled, printed whatever its size
 tran 1n 2.5u

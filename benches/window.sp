@@ -27,8 +27,8 @@ vlow low 0 0
 * line, injection and detector; the pump loads up and dn and pumps into the source that holds vctrl
 xbias vctrl vbn vbp vdd 0 delay_bias
 xref ref ref_int ref_copy ref_late vdd 0 ref_buffer
-xinj ref_int ref_copy ph0b ph4b ph11b fbi last_lap enable vbn vbp sel selb selq rirb ri rib rp_tap vdd 0 inject
-xpfd rp_tap ph15b fbi sel selq rirb ref_late enable up upb dn dnb vdd 0 pfd
+xinj ref_int ref_copy ph0b ph4b ph11b fbi last_lap enable vbn vbp sel selb selq stq rirb ri rib rp_tap vdd 0 inject
+xpfd rp_tap ph15b fbi sel selq stq rirb ref_late enable up upb dn dnb vdd 0 pfd
 xline ri rib sel selb vbn vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 fb ph0b ph4b ph11b ph15b vdd 0 recycling_line
 xpump up upb dn dnb enable vctrl vbuf vbn vdd 0 charge_pump
 xlogic vdd 0 ph0 ph4 ph0b ph4b enable low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low last_lap arm_start arm_stop code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 ready overflow tm_pre tm_con logic_io

@@ -90,7 +90,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - L3
      - major
      - Element 0 rests with ri low and rib high, which hangs a pfet stack node on y0 alone and moves the taps by up to 14 ps.
-     - Element 0's b inputs rest high like those of elements 1 to 7 and take the injection's starting state only in lap 15, through the window latch and a replica stage ahead of ``sel``; the detector's copy path has the same stages.
+     - Element 0's b inputs rest high like those of elements 1 to 7 and take the injection's starting state only in lap 15, from a window from ph0 to ph4 between element 0's two edges of that lap, about 0.9 ns ahead of ``sel``. The detector takes its reference from ri's own tap buffer, the same cell that gives it fb through ph15.
      - window (``make window-table``), taps
    * - L4
      - minor
@@ -105,22 +105,22 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - L6
      - critical
      - The ri flip-flop leaves reset through the ``sel`` chain, so the capture window is 250 ps at tt and negative at ss, and a reference edge can be neither injected nor flagged late.
-     - A set-reset latch arms the ri flip-flop and its detector copy from the rise of last_lap or the start window after enable, and clears when ``sel`` clears or enable falls.
+     - The ri flip-flop is armed through a replica stage after ri has taken its starting state, from a latch set from ph0 to ph4 of lap 15 (or by the start window after enable) and cleared once ri, fb and ``sel`` are all high or enable falls. It is armed about 1.3 ns before fb at tt. A reference edge before the arming is flagged late; the late flag samples the same arming signal two gates before the flip-flop's clock. Arming a lap early from last_lap, as first built, let a reference edge flip the flip-flop while ri still rested high, so the cycle was lost unflagged (``doc/failures.rst``).
      - window (``make window-table``, line at lock and 1 ns slow and fast, six pairs), loop, supply_step
    * - L7
      - major
      - A line slower than the window skips every other cycle, so its up pulse comes once per 100 ns.
-     - With the window armed a lap early, a late reference edge sets ``late`` every cycle and gives an up pulse bounded to one lap.
+     - A reference edge before the arming sets ``late``, blocks dn until the next injection and gives an up pulse from that edge to ph15 of lap 15, so the pulse follows the line's lag. The fixed pulse from ``sel`` to ph15 that was built first gave 0.8 ns whatever the lag.
      - window (1 ns slow), ``make slow-start``
    * - L8
      - critical
      - Down current 1.21 to 1.32 times up at lock, buffer offset 36 to 83 mV, so the loop settles 30 to 45 ps off.
-     - The buffer drives the down source's gate, so the down source sinks exactly the up current at vbuf = vctrl. The gain table gives up and down within 0.08 % at the lock voltage at the six pairs, and a buffer offset of 1.5 to 3.3 mV.
+     - A replica leg (copies of the up and down sources and their closed switches) whose middle node an amplifier holds at vctrl sets the down source's gate, and the dump node has its own unity-gain buffer. Driving the down gate from the dump node's buffer, as first built, let the gate wind up during long dn pulses and emptied vctrl after enable. The pump bench gives up and down within 0.26 % from 0.25 V to 1.5 V at tt and ss and within 2.5 % at ff; half-size dummy switches on vctrl take up the switches' charge.
      - gain (``make gain-table``), pump (offset printed), loop (phase_error_ps), testmode
    * - L9
      - major
      - The loop bench cannot show lock within 2 us, and a ringing loop reads as locked.
-     - Each start has its own window that can show a lock up to about 1 us after enable; lock is ten injections in the 20 ps band; the phase error is taken after lock; the cycle gain pairs injections 50 ns apart.
+     - Each start has its own window that can show a lock up to 0.7 us after enable; lock is ten injections in the 20 ps band; the phase error is taken after lock; the cycle gain pairs injections 50 ns apart.
      - loop, ``tests/test_loop_metrics.py`` (a ringing loop that must not read as locked)
    * - L10
      - major

@@ -134,3 +134,27 @@ A fine run took about 15 CPU-minutes. Its lock search ran the whole deck, channe
 First level ahead of the sync select
 ------------------------------------
 In the fine run at ss -40 C of 2026-12-21 02:40 one hit read phase 6 from the first level while the sync select still took phase 5's tap, so its fine count said the end of a tap and the code read 56 between 47 and 50. The spare steps absorb one step each way, and here the first-level boundary led the sync select's by more. The post script now groups the arbiter flips by the sync edge they were compared with, so the steps are still read, and it prints ``sweep_monotonic = 0`` for such a sweep. The sync elements' three unit loads were chosen on the first-cut element, and their offset against the first level has not been set again for the present fine element, so this stays open with the tap-boundary DNL.
+
+Pump down source winding up during a pulse
+------------------------------------------
+The first loop runs of the redesigned core (tt 125 C, 2026-12-20 22:52) emptied vctrl from 0.79 V to 0.54 V within 70 ns of enable, then skipped reference cycles, and after the second enable took vctrl to the rail. The buffer held the dump node at vctrl by driving the down source's gate, so during a dn pulse, when the down source sinks from vctrl and not from the dump node, the up current alone charged the dump node and the buffer raised the down gate further. A long dn pulse from a fast line at enable therefore grew into a large down current into vctrl. The down gate is now set by a replica leg (a copy of the up and down sources and their closed switches) whose middle node an amplifier holds at vctrl, and the dump node has a unity-gain buffer of its own. Nothing in the replica leg switches, so its gate cannot wind up. The pump bench at tt (2026-12-21 01:46) gives up and down within 0.26 % from 0.25 V to 1.5 V.
+
+Reference edge taken while ri still rested high
+-----------------------------------------------
+With ri resting high between injections, a loop run at tt from a line 4 % slow (2026-12-21 02:05, debug deck) lost two cycles in three. The ri flip-flop was armed by a latch set from last_lap a lap before the window, so a reference edge that came in that lap flipped the flip-flop while ri still rested high. No edge reached element 0, and because the flip-flop was armed the late flag stayed low. The flip-flops are now armed only after ri has taken its starting state.
+
+Detector gate glitching at the window opening
+---------------------------------------------
+In the first run with the replica pump (tt 27 C, 2026-12-21 01:48) the loop settled with fb 1.3 to 1.9 ns ahead of ri. The reference copy rests high with ri, and it fell only after the window gate had opened, so the detector's up flip-flop was set at every opening and the loop balanced fb against sel. The gate now opens two gates after sel, and ri takes its starting state well before sel (next entry).
+
+Window opened after the reference edge of a locked loop
+-------------------------------------------------------
+With ri, the arming and sel all launched from ph8 of lap 15, the ri flip-flops were armed 0.3 ns before fb at tt (debug run of 2026-12-21 02:25), while at lock the reference edge must come 0.45 ns before fb to put ri on fb. A loop that had pulled in from 3.8 ns fast then flagged every other reference edge late and never locked. ri now takes its starting state and arms the flip-flops from a window from ph0 to ph4 of lap 15, between element 0's two edges of the lap, and sel keeps its window from ph8 to ph11, set only once armed. The flip-flops are armed about 1.3 ns before fb at tt.
+
+Late pulse too short to pull a slow line in
+-------------------------------------------
+A reference edge before the window gave a fixed up pulse from sel to ph15, about 0.8 ns at tt whatever the lag, so a line 5 ns slow gained about 2 mV of vctrl every other cycle (debug run of 2026-12-21 02:15). The up pulse now starts at the late reference edge and ends at ph15, so it follows the lag.
+
+Pump bench reading a loop gain from another operating point
+-----------------------------------------------------------
+At ff the pump bench gave no phase margin (2026-12-21 02:55): after its DC sweep the operating point for the AC analyses was found by source stepping and landed on another solution, where the replica loop's phase ran to -540 degrees. The AC analyses now run first, from the operating point that the nodesets start, with nodesets on both amplifiers' outputs.

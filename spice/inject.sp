@@ -1,5 +1,5 @@
-* inject: arming, injection window and reference edge for element 0, with its detector copy
-.subckt inject ref_int ref_copy ph0b ph4b ph11b fbi last_lap enable vbn vbp sel selb selq rirb ri rib rp_tap vdd vss
+* inject: arming, injection window and reference edge for element 0
+.subckt inject ref_int ref_copy ph0b ph4b ph11b fbi last_lap enable vbn vbp sel selb selq stq rirb ri rib rp_tap vdd vss
 
 * enable complement
 xen enable enb vdd vss cmos_inv
@@ -10,7 +10,7 @@ xen enable enb vdd vss cmos_inv
 * the flip-flops were armed only 0.3 ns before fb at tt, after the reference edge of a locked loop.
 xph0 ph0b ph0 vdd vss cmos_inv
 xseta ph0 ph4b last_lap setab vdd vss cmos_nand3 wn=1.26 wp=0.84
-xclr ri_tap fbi sel clrb vdd vss cmos_nand3 wn=1.26 wp=0.84
+xclr rib_load fbi sel clrb vdd vss cmos_nand3 wn=1.26 wp=0.84     $ ri injected (rib low), so rp_tap carries the detector alone
 xclr2 clrb clr vdd vss cmos_inv
 xaq setab aqb aq vdd vss cmos_nand2 wn=1.28 wp=1.68
 xaqb aq clrb enable aqb vdd vss cmos_nand3
@@ -40,7 +40,8 @@ xri ref_int vdd rirb riq riqb vdd vss dffr
 xra gob riq ra vdd vss cmos_nor2 wn=0.84 wp=1.68
 xrab riqb vss rab vdd vss cmos_nor2 wn=0.84 wp=1.68
 xrep ra rab vss vdd vss vdd ri rib vbn vbp vdd vss delay_element
-xrt ri ri_tap vdd vss tap_buffer                    $ ri carries fb's load, element 0 and a tap buffer
+xrt ri rp_tap vdd vss tap_buffer                    $ ri carries fb's load, element 0 and a tap buffer, whose output is the
+*                                                     detector's reference, as ph15's tap buffer on fb is its feedback
 xrtb rib rib_tap vdd vss tap_buffer                 $ the same on rib
 xrtl rib_tap rib_load vdd vss cmos_inv              $ the tap's unit inverter
 
@@ -63,25 +64,11 @@ xsdb s1mb selb vdd vss cmos_inv wn=1.68 wp=3.36
 xs1l s1 s1l vdd vss tap_buffer                      $ the replica's outputs carry a line node's tap load
 xs1bl s1b s1bl vdd vss tap_buffer
 
-* detector copy of the reference path, stage for stage and with the same loads
-xcp ref_copy vdd rirb cpq cpqb vdd vss dffr
-xca gob cpq ca vdd vss cmos_nor2 wn=0.84 wp=1.68
-xcab cpqb vss cab vdd vss cmos_nor2 wn=0.84 wp=1.68
-xcrep ca cab vss vdd vss vdd ri_copy rib_copy vbn vbp vdd vss delay_element
-xcld vdd vss ri_copy rib_copy vdd vss dcy dcyb vbn vbp vdd vss delay_element   $ element 0 as it stands at an injection
-xct ri_copy rp_tap vdd vss tap_buffer
-xctb rib_copy rpb_tap vdd vss tap_buffer
-xctl rpb_tap rpb_load vdd vss cmos_inv
-xcdy dcy dcy_tap vdd vss tap_buffer                 $ element 0's outputs each drive a tap buffer
-xcdyb dcyb dcyb_tap vdd vss tap_buffer
-
 * estimated wire loads
 cw1 sel vss 4f
 cw2 selb vss 3f
 cw3 ri vss 2f
 cw4 rib vss 2f
-cw5 ri_copy vss 2f
-cw6 rib_copy vss 2f
 cw7 gob vss 2f
 cw8 rirb vss 2f
 cw9 clr vss 1f

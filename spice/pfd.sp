@@ -1,5 +1,5 @@
 * pfd: phase detector on the window-gated feedback and reference copy, with a short designed overlap
-.subckt pfd rp_tap ph15b fbi sel selq rirb ref_late enable up upb dn dnb vdd vss
+.subckt pfd rp_tap ph15b fbi sel selq stq rirb ref_late enable up upb dn dnb vdd vss
 
 * fb reaches this block through the line's unit inverter on ph15 (ph15b); the copy gets the same two inverters
 xrpa rp_tap rpb vdd vss cmos_inv
@@ -14,10 +14,23 @@ xdri vdd rpi vdd dri vdd vss cmos_nand3 wn=1.26 wp=0.84
 * rpi rests high with ri and must have fallen before the gate opens. When ri and sel took their states from
 * one window, rp glitched at every opening and set the up flip-flop there, and the loop settled fb against
 * sel, 1.3 to 1.9 ns from the reference.
-xgr rpi sd2 blockb rpn vdd vss cmos_nand3
+xgr rpi wg blockb rpn vdd vss cmos_nand3
 xgr2 rpn rp vdd vss cmos_inv
-xgf fbi sd2 blockb fbn vdd vss cmos_nand3
+xgf fbd wg blockb fbn vdd vss cmos_nand3
 xgf2 fbn fbg vdd vss cmos_inv
+
+* the gate stays shut through the start window (stq low), where the line waits and fb may already be high,
+* so a dn flip-flop set at enable cannot pull vctrl down until the first injection
+xwg sd2 stq wgb vdd vss cmos_nand2
+xwg2 wgb wg vdd vss cmos_inv
+
+* fb two inverters later than ri at the gates
+* At lock the pump needs up about 45 ps wider than dn at mid-swing, because the pfet steering switches, with
+* their sources near vctrl, conduct only in the bottom sixth of their gate swing and the nfet switches above
+* about 60 %. With the paths equal the loop settled with fb 50 to 65 ps behind ri at tt (debug runs of
+* 2026-12-21 03:58), and the two stages put that offset in the detector, where it scales with gate delay.
+xfd1 fbi fbn1 vdd vss cmos_inv
+xfd2 fbn1 fbd vdd vss cmos_inv
 
 * state flip-flops, out of reset from selq (a replica stage before sel) until sel has cleared
 xw1 selq sel wn1 vdd vss cmos_nor2

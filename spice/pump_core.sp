@@ -19,6 +19,11 @@ xsu2 dump up sup vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 
 xsd1 vctrl dn sdn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ light gates for 100 ps pulses
 xsd2 dump dnb sdn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* half-size dummies on vctrl, driven in antiphase, take up the channel charge and gate feedthrough that the
+* vctrl switches leave at each pulse edge
+xdu vctrl up vctrl vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdd vctrl dnb vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * replica leg, never switched: the amplifier holds rep at vctrl through the down gate, so the down source sinks
 * the up source's current at the lock voltage. Driving the main leg's dump node instead let the gate wind up
 * while a long dn pulse starved that node, and the loop emptied vctrl after enable.
@@ -30,7 +35,7 @@ xndnr rsdn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd
 * Miller compensation of the replica amplifier across the down source
 * No nulling resistor: with one, its zero fell to a few MHz at ff -40 C, where the down source is strongest, and
 * the loop gain flattened out instead of crossing unity. Its right-half-plane zero sits above 100 MHz.
-xcc rep nbias sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ about 1.8 pF, unity gain near 10 MHz
+xcc rep nbias sky130_fd_pr__cap_mim_m3_1 w=40 l=40   $ about 3.2 pF, 60 degrees at ss took more than 1.8 pF
 xcrep rep vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ about 0.8 pF, as the dump node
 
 * dump node reservoir, the buffer's load

@@ -84,22 +84,6 @@ xn_stop13 ph13 n_stop13 vdd 0 cmos_inv wn=1.5 wp=0.84
 xn_stop14 ph14 n_stop14 vdd 0 cmos_inv wn=1.5 wp=0.84
 xn_stop15 ph15 n_stop15 vdd 0 cmos_inv wn=1.5 wp=0.84
 
-* the unit inverter that logic_io puts on ph0 and ph4, as the top level puts it on every other tap
-xtd1 ph1 td1 vdd 0 cmos_inv
-xtd2 ph2 td2 vdd 0 cmos_inv
-xtd3 ph3 td3 vdd 0 cmos_inv
-xtd5 ph5 td5 vdd 0 cmos_inv
-xtd6 ph6 td6 vdd 0 cmos_inv
-xtd7 ph7 td7 vdd 0 cmos_inv
-xtd8 ph8 td8 vdd 0 cmos_inv
-xtd9 ph9 td9 vdd 0 cmos_inv
-xtd10 ph10 td10 vdd 0 cmos_inv
-xtd11 ph11 td11 vdd 0 cmos_inv
-xtd12 ph12 td12 vdd 0 cmos_inv
-xtd13 ph13 td13 vdd 0 cmos_inv
-xtd14 ph14 td14 vdd 0 cmos_inv
-xtd15 ph15 td15 vdd 0 cmos_inv
-
 * lock-voltage search ring
 * The line's own block on its own bias, started by a select pulse that hands element 0 from a static
 * input to the feedback. Only ports are used, so the search follows a redesigned line.

@@ -11,8 +11,8 @@
 * search = 1 powers the free ring alone for the lock-voltage search, search = 0 the loop. vstart is the
 * vctrl at which the loop starts, set by the search, and cycles the number of reference cycles of the
 * main run after its first injection.
-.param search = 1 vstart = 0.9 cycles = 4
-.param tmain = {7n+cycles*50n+4n}
+.param search = 1 vstart = 0.9 cycles = 2
+.param tmain = {7n+cycles*50n+0.5n}
 
 * supply, reference and enable; the first reference edge crosses mid-rail at 5.5 ns
 vdd vdd 0 {vdd * (1 - search)}
@@ -103,30 +103,34 @@ xsearch_line vring 0 kick kickb search_vbn search_vbp sph0 sph1 sph2 sph3 sph4 s
 set wr_singlescale
 set wr_vecnames
 
-* lock voltage of the free ring, by secant steps on its lap rate from 1.1 V and 0.9 V, then the lap's
-* slope against vctrl from one more ring run 20 mV higher
+* lock voltage of the free ring
+* Secant steps on the lap rate from 0.8 V and 0.7 V, between which the line locks at every corner, each
+* ring run timing its second lap only. The lap's slope against vctrl comes from the last of the two
+* previous tries that lies at least 5 mV away, or else from one more run 20 mV higher.
 save v(sph0) v(vring)
 let rate_target = 16/50e-9
-let vtry = 1.1
+let vtry = 0.8
 let vlast = 0
 let rlast = 0
+let vbefore = 0
+let rbefore = 0
 let vring_lock = 0
 let rate_lock = 0
 let lap_slope = 0
 let sloping = 0
 let tries = 0
-repeat 7
+repeat 9
   alter vsearch dc=$&vtry
-  tran 20p 18n 0 100p
+  tran 20p 12n 0 100p
   let half = v(vring)[0]/2
   let ring_start = -1
   let ring_stop = -1
   meas tran ring_start when v(sph0)=$&half rise=2
-  meas tran ring_stop when v(sph0)=$&half rise=4
+  meas tran ring_stop when v(sph0)=$&half rise=3
   let rate = 0
   if ring_start > 0
     if ring_stop > ring_start
-      let rate = 2/(ring_stop - ring_start)
+      let rate = 1/(ring_stop - ring_start)
     end
   end
   echo "lock search: vctrl $&vtry V, lap rate $&rate per s"
@@ -140,11 +144,23 @@ repeat 7
   if abs(rate - rate_target) < 1e-3*rate_target
     let vring_lock = vtry
     let rate_lock = rate
+    if rlast > 0
+      if abs(vtry - vlast) > 0.005
+        let lap_slope = (1/rate - 1/rlast)/(vtry - vlast)
+        break
+      end
+    end
+    if rbefore > 0
+      if abs(vtry - vbefore) > 0.005
+        let lap_slope = (1/rate - 1/rbefore)/(vtry - vbefore)
+        break
+      end
+    end
     let sloping = 1
     let vtry = vtry + 0.02
   else
     if tries = 1
-      let vnext = vtry - 0.2
+      let vnext = vtry - 0.1
     else
       if rate = rlast
         let vnext = vtry + 0.1
@@ -158,37 +174,64 @@ repeat 7
     if vnext < 0.3
       let vnext = 0.3
     end
+    let vbefore = vlast
+    let rbefore = rlast
     let vlast = vtry
     let rlast = rate
     let vtry = vnext
   end
 end
 
-* first cycle of the loop itself from there, to correct for the line's own mismatch and loads
+* start voltage of the loop
+* The loop's own first reference cycle from the ring's lock voltage corrects for the loop line's loads
+* and mismatch. A second first cycle from the corrected voltage gives a secant step on the loop's own
+* error, because the lap's slope curves too much over the first step for the ring's slope to land within
+* the lock band.
 setplot const
 let loop_start = 0
+let vprior = 0
+let eprior = 0
 if vring_lock > 0
   if lap_slope < 0
-    alterparam search = 0
-    alterparam vstart = $&vring_lock
-    reset
-    save v(fb) v(ri) v(vdd)
-    tran 20p 62n 0 100p
-    let half = v(vdd)[0]/2
-    let ri_first = -1
-    let ri_second = -1
-    let fb_lap15 = -1
-    meas tran ri_first when v(ri)=$&half rise=1
-    meas tran ri_second when v(ri)=$&half rise=2
-    if ri_first > 0
-      meas tran fb_lap15 when v(fb)=$&half rise=16 td=$&ri_first
-    end
-    if ri_second > 0
-      if fb_lap15 > 0
-        let first_error = fb_lap15 - ri_second
-        let loop_start = vring_lock - first_error/(16*lap_slope)
-        echo "first cycle from $&vring_lock V: fb - ri $&first_error s"
+    let vcycle = vring_lock
+    repeat 2
+      alterparam search = 0
+      alterparam vstart = $&vcycle
+      reset
+      save v(fb) v(ri) v(vdd)
+      tran 20p 60n 0 100p
+      let half = v(vdd)[0]/2
+      let ri_first = -1
+      let ri_second = -1
+      let fb_lap15 = -1
+      meas tran ri_first when v(ri)=$&half rise=1
+      meas tran ri_second when v(ri)=$&half rise=2
+      if ri_first > 0
+        meas tran fb_lap15 when v(fb)=$&half rise=16 td=$&ri_first
       end
+      let measured = 0
+      if ri_second > 0
+        if fb_lap15 > 0
+          let measured = 1
+        end
+      end
+      if measured = 0
+        break
+      end
+      let first_error = fb_lap15 - ri_second
+      echo "first cycle from $&vcycle V: fb - ri $&first_error s"
+      if abs(first_error) < 5e-12
+        let loop_start = vcycle
+        break
+      end
+      if vprior = 0
+        let loop_start = vcycle - first_error/(16*lap_slope)
+      else
+        let loop_start = vcycle - first_error*(vcycle - vprior)/(first_error - eprior)
+      end
+      let vprior = vcycle
+      let eprior = first_error
+      let vcycle = loop_start
     end
   end
 end
@@ -199,9 +242,9 @@ if loop_start > 0
   alterparam search = 0
   alterparam vstart = $&loop_start
   reset
-  save v(fb) v(ri) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
+  save v(fb) v(ri) v(clk_start) v(clk_stop) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
   run
-  wrdata taps_wave.txt v(fb) v(ri) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
+  wrdata taps_wave.txt v(fb) v(ri) v(clk_start) v(clk_stop) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
 end
 rusage all
 .endc

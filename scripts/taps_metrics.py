@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""First-level tap error over the first reference cycle of the taps bench whose two injections are in lock."""
+"""First-level tap error of the taps bench over a reference cycle in lock with the register clocks running."""
 import os
 import sys
 
@@ -7,6 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from injection import LAP, LAPS, LOCK_BAND, T_REF, crossings, in_band, injection_errors, read_waveform  # noqa: E402
 
 TAPS = 16
+CLOCKS = ("clk_start", "clk_stop")
 TAP = T_REF / (LAPS * TAPS)
 
 
@@ -25,10 +26,13 @@ def tap_errors(edges_by_tap, start):
     return errors
 
 
-def scored_cycle(errors):
-    """The first pair of successive injections one reference cycle apart whose errors are both in band."""
+def scored_cycle(errors, clocks):
+    """The first pair of successive injections one reference cycle apart whose errors are both in band and
+    between which every register clock rises."""
     for (time, error), (next_time, next_error) in zip(errors, errors[1:]):
-        if in_band(error) and in_band(next_error) and abs(next_time - time - T_REF) <= LAP / 2:
+        if not (in_band(error) and in_band(next_error) and abs(next_time - time - T_REF) <= LAP / 2):
+            continue
+        if all(any(time < edge < next_time for edge in edges) for edges in clocks.values()):
             return time, next_time
     return None
 
@@ -42,10 +46,12 @@ def measure(columns, vdd):
     errors = injection_errors(fb_edges, ri_edges, time[0], time[-1])
     notes = [f"injection at {when * 1e9:.3f} ns, fb - ri " + ("none" if error is None else f"{error * 1e12:.1f} ps")
              for when, error in errors]
-    cycle = scored_cycle(errors)
+    clocks = {name: crossings(time, columns[f"v({name})"], level) for name in CLOCKS}
+    cycle = scored_cycle(errors, clocks)
     if cycle is None:
         notes.append(f"tap_error_ps not printed: no reference cycle whose two injections lie within "
-                     f"{LOCK_BAND * 1e12:.0f} ps, in {len(errors)} measured injections")
+                     f"{LOCK_BAND * 1e12:.0f} ps with the register clocks running, in {len(errors)} measured "
+                     f"injections")
         return None, notes
     edges = {tap: crossings(time, columns[f"v(ph{tap})"], level) for tap in range(TAPS)}
     following = [edge for edge in edges[0] if edge > cycle[0]]
@@ -63,7 +69,7 @@ def measure(columns, vdd):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    names = ["v(fb)", "v(ri)"] + [f"v(ph{tap})" for tap in range(TAPS)]
+    names = ["v(fb)", "v(ri)"] + [f"v({name})" for name in CLOCKS] + [f"v(ph{tap})" for tap in range(TAPS)]
     values, notes = measure(read_waveform(os.path.join(folder, "taps_wave.txt"), names), vdd)
     for note in notes:
         print(f"note: {note}")

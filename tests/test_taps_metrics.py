@@ -14,8 +14,18 @@ TAP = T_REF / 256
 FIRST = 7e-9
 
 
-def taps_columns(errors, offsets):
-    """Injections 50 ns apart with the given fb - ri errors; offsets[cycle] maps (lap, tap) to a shift."""
+def register_clock(first, period, stop):
+    clock = Signal()
+    when = first
+    while when + 10e-9 < stop:
+        clock.pulse(when, 10e-9)
+        when += period
+    return clock
+
+
+def taps_columns(errors, offsets, clocks_from=11e-9):
+    """Injections 50 ns apart with the given fb - ri errors; offsets[cycle] maps (lap, tap) to a shift.
+    The register clocks run as in the bench, from clocks_from on."""
     injections = [FIRST + n * T_REF for n in range(len(errors) + 1)]
     fb, ri = Signal(), Signal()
     add_start(fb, ri, injections, errors)
@@ -26,7 +36,10 @@ def taps_columns(errors, offsets):
         for tap in range(16):
             for lap in range(16):
                 phases[f"v(ph{tap})"].pulse(start + (16 * lap + tap) * TAP + shifts.get((lap, tap), 0.0), 1.0e-9)
-    return columns({"v(fb)": fb, "v(ri)": ri, **phases}, injections[-1] + 2e-9)
+    stop = injections[-1] + 2e-9
+    clocks = {"v(clk_start)": register_clock(clocks_from, 37e-9, stop),
+              "v(clk_stop)": register_clock(clocks_from + 12e-9, 43e-9, stop)}
+    return columns({"v(fb)": fb, "v(ri)": ri, **clocks, **phases}, stop)
 
 
 def test_known_tap_error_is_read_from_the_locked_cycle():
@@ -49,6 +62,17 @@ def test_no_locked_cycle_gives_no_figure():
     values, notes = taps_metrics.measure(data, 1.8)
     assert values is None
     assert any("not printed" in note for note in notes)
+
+
+def test_cycle_without_register_clocks_is_not_scored():
+    # both cycles are in lock, but the clocks start only in the second
+    data = taps_columns([2 * PS, 4 * PS, -1 * PS], {1: {(4, 4): 15 * PS}, 2: {(4, 4): 35 * PS}}, clocks_from=110e-9)
+    values, notes = taps_metrics.measure(data, 1.8)
+    assert max(abs(value) for value in values) == pytest.approx(35 * PS, abs=0.05 * PS)
+    data = taps_columns([2 * PS, 4 * PS], {1: {(4, 4): 15 * PS}}, clocks_from=110e-9)
+    values, notes = taps_metrics.measure(data, 1.8)
+    assert values is None
+    assert any("register clocks" in note for note in notes)
 
 
 def test_tap_error_counts_edges_past_half_a_tap():
@@ -83,6 +107,13 @@ def test_missing_file_fails(tmp_path):
 
 def test_garbled_file_fails(tmp_path):
     (tmp_path / "taps_wave.txt").write_text("time v(fb) v(ri)\n0 0\n")
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_missing_clock_column_fails(tmp_path):
+    data = taps_columns([3 * PS, -2 * PS], {})
+    del data["v(clk_stop)"]
+    write_wrdata(tmp_path / "taps_wave.txt", data)
     assert run_script(tmp_path).returncode != 0
 
 

@@ -1,4 +1,4 @@
-* testmode: pad against vctrl and relock, test mode entered with the pad at 0 V and again with it at vdd
+* testmode: pad against vctrl and relock, test mode entered once the loop has shown lock
 .include $ROOT/spice/ref_buffer.sp
 .include $ROOT/spice/inject.sp
 .include $ROOT/spice/pfd.sp
@@ -9,15 +9,15 @@
 
 * run modes
 * search = 1 powers the free ring alone for the lock-voltage search, search = 0 the loop, which starts at
-* vstart. The main run shows lock for lockcycles reference cycles, switches test mode on with the pad at
-* 0 V for oncycles, off for offcycles while the tester takes the pad to vdd, and on again for oncycles.
-* Test mode precharges the pad for 16 cycles before vctrl is connected, so 22 cycles on leave six cycles
-* after the connection.
-.param search = 1 vstart = 0.9 lockcycles = 12 oncycles = 22 offcycles = 11
-.param ton1 = {5.5n+(lockcycles+0.5)*50n}
-.param toff1 = {ton1+oncycles*50n}
-.param ton2 = {toff1+offcycles*50n}
-.param tmain = {ton2+oncycles*50n}
+* vstart. The main run shows lock over lockcycles reference cycles, then switches test mode on for
+* oncycles and off for offcycles. The pad starts at vdd (padrail = 1), the rail farther from the lock
+* voltage at every corner, or at vss (padrail = 0).
+* Test mode precharges the pad for 16 cycles before vctrl is connected, so 30 cycles on leave room for a
+* relock within 4 cycles of the connection and the ten cycles that show it.
+.param search = 1 vstart = 0.9 padrail = 1 lockcycles = 10 oncycles = 30 offcycles = 12
+.param ton = {5.5n+(lockcycles+0.5)*50n}
+.param toff = {ton+oncycles*50n}
+.param tmain = {toff+offcycles*50n}
 
 * supply, reference, enable and test mode; the first reference edge crosses mid-rail at 5.5 ns, and test
 * mode switches half a cycle after an injection
@@ -26,7 +26,7 @@ vref ref_in 0 pulse(0 {vdd * (1 - search)} 5n 1n 1n 24n 50n)
 rref ref_in ref 50
 ven en_in 0 pwl(0 0 0.5n 0 0.6n {vdd * (1 - search)})
 ren en_in enable 50
-vtm tm_in 0 pwl(0 0 {ton1} 0 {ton1+0.1n} {vdd * (1 - search)} {toff1} {vdd * (1 - search)} {toff1+0.1n} 0 {ton2} 0 {ton2+0.1n} {vdd * (1 - search)})
+vtm tm_in 0 pwl(0 0 {ton} 0 {ton+0.1n} {vdd * (1 - search)} {toff} {vdd * (1 - search)} {toff+0.1n} 0)
 rtm tm_in test_mode 50
 vlow low 0 0
 
@@ -39,11 +39,6 @@ xlogic vdd 0 ph0 ph4 ph0b ph4b enable test_mode low low low low low low low low 
 cpad atest 0 10p
 xpad_n 0 atest sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
 xpad_p atest vdd sky130_fd_pr__diode_pd2nw_05v5 area=4 perim=8
-
-* tester pull-up, which takes the pad to vdd while test mode is off and then lets go
-vpull pull_in 0 pwl(0 {vdd * (1 - search)} {toff1+100n} {vdd * (1 - search)} {toff1+100.1n} 0 {toff1+350n} 0 {toff1+350.1n} {vdd * (1 - search)})
-rpull pull_in pull 50
-xpull atest pull vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ long channel, so it leaks little once off and still charges 10 pF in 250 ns
 
 * lock-voltage search ring
 * The line's own block on its own bias, started by a select pulse that hands element 0 from a static
@@ -58,37 +53,41 @@ xsearch_bias vsearch search_vbn search_vbp vring 0 delay_bias
 xsearch_line vring 0 kick kickb search_vbn search_vbp sph0 sph1 sph2 sph3 sph4 sph5 sph6 sph7 sph8 sph9 sph10 sph11 sph12 sph13 sph14 sph15 sfb sph0b sph4b sph11b sph15b vring 0 recycling_line
 
 
-.ic v(vctrl)={vstart * (1 - search)} v(atest)=0
+.ic v(vctrl)={vstart * (1 - search)} v(atest)={padrail * vdd * (1 - search)}
 .options klu bypass=1 noinit
 .tran 20p {tmain} 0 100p
 .control
 set wr_singlescale
 set wr_vecnames
 
-* lock voltage of the free ring, by secant steps on its lap rate from 1.1 V and 0.9 V, then the lap's
-* slope against vctrl from one more ring run 20 mV higher
+* lock voltage of the free ring
+* Secant steps on the lap rate from 0.8 V and 0.7 V, between which the line locks at every corner, each
+* ring run timing its second lap only. The lap's slope against vctrl comes from the last of the two
+* previous tries that lies at least 5 mV away, or else from one more run 20 mV higher.
 save v(sph0) v(vring)
 let rate_target = 16/50e-9
-let vtry = 1.1
+let vtry = 0.8
 let vlast = 0
 let rlast = 0
+let vbefore = 0
+let rbefore = 0
 let vring_lock = 0
 let rate_lock = 0
 let lap_slope = 0
 let sloping = 0
 let tries = 0
-repeat 7
+repeat 9
   alter vsearch dc=$&vtry
-  tran 20p 18n 0 100p
+  tran 20p 12n 0 100p
   let half = v(vring)[0]/2
   let ring_start = -1
   let ring_stop = -1
   meas tran ring_start when v(sph0)=$&half rise=2
-  meas tran ring_stop when v(sph0)=$&half rise=4
+  meas tran ring_stop when v(sph0)=$&half rise=3
   let rate = 0
   if ring_start > 0
     if ring_stop > ring_start
-      let rate = 2/(ring_stop - ring_start)
+      let rate = 1/(ring_stop - ring_start)
     end
   end
   echo "lock search: vctrl $&vtry V, lap rate $&rate per s"
@@ -102,11 +101,23 @@ repeat 7
   if abs(rate - rate_target) < 1e-3*rate_target
     let vring_lock = vtry
     let rate_lock = rate
+    if rlast > 0
+      if abs(vtry - vlast) > 0.005
+        let lap_slope = (1/rate - 1/rlast)/(vtry - vlast)
+        break
+      end
+    end
+    if rbefore > 0
+      if abs(vtry - vbefore) > 0.005
+        let lap_slope = (1/rate - 1/rbefore)/(vtry - vbefore)
+        break
+      end
+    end
     let sloping = 1
     let vtry = vtry + 0.02
   else
     if tries = 1
-      let vnext = vtry - 0.2
+      let vnext = vtry - 0.1
     else
       if rate = rlast
         let vnext = vtry + 0.1
@@ -120,37 +131,64 @@ repeat 7
     if vnext < 0.3
       let vnext = 0.3
     end
+    let vbefore = vlast
+    let rbefore = rlast
     let vlast = vtry
     let rlast = rate
     let vtry = vnext
   end
 end
 
-* first cycle of the loop itself from there, to correct for the line's own mismatch and loads
+* start voltage of the loop
+* The loop's own first reference cycle from the ring's lock voltage corrects for the loop line's loads
+* and mismatch. A second first cycle from the corrected voltage gives a secant step on the loop's own
+* error, because the lap's slope curves too much over the first step for the ring's slope to land within
+* the lock band.
 setplot const
 let loop_start = 0
+let vprior = 0
+let eprior = 0
 if vring_lock > 0
   if lap_slope < 0
-    alterparam search = 0
-    alterparam vstart = $&vring_lock
-    reset
-    save v(fb) v(ri) v(vdd)
-    tran 20p 62n 0 100p
-    let half = v(vdd)[0]/2
-    let ri_first = -1
-    let ri_second = -1
-    let fb_lap15 = -1
-    meas tran ri_first when v(ri)=$&half rise=1
-    meas tran ri_second when v(ri)=$&half rise=2
-    if ri_first > 0
-      meas tran fb_lap15 when v(fb)=$&half rise=16 td=$&ri_first
-    end
-    if ri_second > 0
-      if fb_lap15 > 0
-        let first_error = fb_lap15 - ri_second
-        let loop_start = vring_lock - first_error/(16*lap_slope)
-        echo "first cycle from $&vring_lock V: fb - ri $&first_error s"
+    let vcycle = vring_lock
+    repeat 2
+      alterparam search = 0
+      alterparam vstart = $&vcycle
+      reset
+      save v(fb) v(ri) v(vdd)
+      tran 20p 60n 0 100p
+      let half = v(vdd)[0]/2
+      let ri_first = -1
+      let ri_second = -1
+      let fb_lap15 = -1
+      meas tran ri_first when v(ri)=$&half rise=1
+      meas tran ri_second when v(ri)=$&half rise=2
+      if ri_first > 0
+        meas tran fb_lap15 when v(fb)=$&half rise=16 td=$&ri_first
       end
+      let measured = 0
+      if ri_second > 0
+        if fb_lap15 > 0
+          let measured = 1
+        end
+      end
+      if measured = 0
+        break
+      end
+      let first_error = fb_lap15 - ri_second
+      echo "first cycle from $&vcycle V: fb - ri $&first_error s"
+      if abs(first_error) < 5e-12
+        let loop_start = vcycle
+        break
+      end
+      if vprior = 0
+        let loop_start = vcycle - first_error/(16*lap_slope)
+      else
+        let loop_start = vcycle - first_error*(vcycle - vprior)/(first_error - eprior)
+      end
+      let vprior = vcycle
+      let eprior = first_error
+      let vcycle = loop_start
     end
   end
 end
@@ -161,9 +199,9 @@ if loop_start > 0
   alterparam search = 0
   alterparam vstart = $&loop_start
   reset
-  save v(fb) v(ri) v(enable) v(test_mode) v(vctrl) v(atest)
+  save v(fb) v(ri) v(enable) v(test_mode) v(tm_con) v(vctrl) v(atest)
   run
-  wrdata testmode_wave.txt v(fb) v(ri) v(enable) v(test_mode) v(vctrl) v(atest)
+  wrdata testmode_wave.txt v(fb) v(ri) v(enable) v(test_mode) v(tm_con) v(vctrl) v(atest)
 end
 rusage all
 .endc

@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG ?= signoff/zamtofstamp.toml
 BENCH_CORES ?= 2
 
-.PHONY: benches-tt loop-slow-start loop-enable-phases loop-ri-high-start taps-samples
+.PHONY: benches-tt loop-slow-start loop-enable-phases loop-ri-high-start taps-samples testmode-pad-low
 
 # each of the six loop-level benches once at tt, the loop at 27 C, leak at its row's 125 C, taps without mismatch
 benches-tt: logic
@@ -18,6 +18,10 @@ benches-tt: logic
 # the taps row's 20 mismatch samples at tt, two runs at a time
 taps-samples: logic
 	signoff sim $(SIGNOFF_CONFIG) taps --corner tt -j $(BENCH_CORES) --out build/taps_samples | tee build/taps_samples.log
+
+# testmode at the three corners with the pad starting at vss, the rail that the sign-off run does not enter from
+testmode-pad-low: logic
+	signoff sim $(SIGNOFF_CONFIG) testmode --corner tt,ss,ff --at padrail=0 -j $(BENCH_CORES) --out build/testmode_pad_low | tee build/testmode_pad_low.log
 
 # loop at tt from a line slowed to vctrl = 0.7 V, enabled at 60 ns without waiting for the preset
 loop-slow-start: logic

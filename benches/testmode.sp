@@ -24,7 +24,9 @@
 vdd vdd 0 {vdd * (1 - search)}
 vref ref_in 0 pulse(0 {vdd * (1 - search)} 5n 1n 1n 24n 50n)
 rref ref_in ref 50
-ven en_in 0 pwl(0 0 0.5n 0 0.6n {vdd * (1 - search)})
+* The co-simulated logic keeps its state from the previous transient and sees no falling edge of an
+* enable that starts low, so a 100 ps enable pulse before the start resets it.
+ven en_in 0 pwl(0 0 0.2n 0 0.25n {vdd * (1 - search)} 0.3n {vdd * (1 - search)} 0.35n 0 0.5n 0 0.6n {vdd * (1 - search)})
 ren en_in enable 50
 vtm tm_in 0 pwl(0 0 {ton} 0 {ton+0.1n} {vdd * (1 - search)} {toff} {vdd * (1 - search)} {toff+0.1n} 0)
 rtm tm_in test_mode 50

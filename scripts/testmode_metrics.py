@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from injection import T_REF, crossings, injection_errors, lock_index, read_waveform, windows  # noqa: E402
+from injection import LAP, T_REF, crossings, injection_errors, lock_index, read_waveform, windows  # noqa: E402
 
 NAMES = ("v(fb)", "v(ri)", "v(enable)", "v(test_mode)", "v(tm_con)", "v(vctrl)", "v(atest)")
 PAD_LIMIT = 5e-6
@@ -42,9 +42,9 @@ def connection(time, tm_con, level, begin, stop):
 def measure(columns, vdd):
     level = vdd / 2
     time = columns["time"]
-    starts = windows(time, columns["v(enable)"], level)
+    starts = [(start, stop) for start, stop in windows(time, columns["v(enable)"], level) if stop - start > LAP]
     if len(starts) != 1:
-        raise ValueError(f"the bench enables the loop {len(starts)} times, expected once")
+        raise ValueError(f"the bench enables the loop {len(starts)} times for longer than a lap, expected once")
     errors = injection_errors(crossings(time, columns["v(fb)"], level), crossings(time, columns["v(ri)"], level),
                               starts[0][0], starts[0][1])
     notes, relocks, figures = [], {}, {}

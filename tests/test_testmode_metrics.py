@@ -29,7 +29,8 @@ def build_columns(errors, pad_steps, connect=CONNECT):
     errors = errors + [1 * PS] * (cycles - len(errors))
     injections = [FIRST + n * T_REF for n in range(cycles + 1)]
     fb, ri, enable, test_mode, tm_con = Signal(), Signal(), Signal(), Signal(), Signal()
-    enable.edge(0.5e-9, True)
+    enable.pulse(0.25e-9, 0.1e-9)
+    enable.edge(0.55e-9, True)
     add_start(fb, ri, injections, errors)
     on, off = mode_edges()
     test_mode.edge(on, True)
@@ -147,6 +148,14 @@ def test_missing_connection_column_fails(tmp_path):
     del data["v(tm_con)"]
     write_wrdata(tmp_path / "testmode_wave.txt", data)
     assert run_script(tmp_path).returncode != 0
+
+
+def test_second_long_enable_fails():
+    data = build_columns([], [])
+    data["v(enable)"] = [0.0 if 0.2e-9 < t < 0.5e-9 or 100e-9 < t < 110e-9 else v
+                         for t, v in zip(data["time"], data["v(enable)"])]
+    with pytest.raises(ValueError):
+        testmode_metrics.measure(data, 1.8)
 
 
 def test_test_mode_switched_twice_on_fails():

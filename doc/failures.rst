@@ -118,3 +118,23 @@ The preset's replica of the new control leg holds the line 21.8 % fast at tt 125
 Loop gain set by the pump's floor
 ---------------------------------
 With the new bias, the pump's resistor floor (res_high_po, l = 100) carried about 16 uA, most of the pump's reference, so the pump current followed the floor resistor and the supply and not the line. The gain table gave G = Icp K_T / C from 0.24 (ss 125 C) to 2.14 (ff -40 C), and above 1 the loop rings. The floor is now l = 600 (2 to 3 uA) and the mirror from vbn sets the rest. With the mirror at 1.35/9 of the vbn diode, G runs from 0.13 (ss 125 C) to 0.91 (ff -40 C) (``make gain-table``, 2026-12-20 22:02). The spread of 7 follows K_T's spread of 5.5, so no pump setting puts every pair between 0.4 and 0.8. We keep G under 1 everywhere and let the slow corner lock slowly.
+
+Lock search stuck above the new line's lock voltage
+---------------------------------------------------
+The taps and testmode decks searched the free ring's lock voltage by secant steps from 1.1 V and 0.9 V. The redesigned line locks near 0.72 V at tt, and a step to 0.5 V stopped the ring, so at tt the search used all seven tries before its slope run and the taps deck ran no main run at all (``build/h3/taps_tt_base``). The search now starts from 0.8 V and 0.7 V, times one lap a try, and takes the lap's slope from the secant steps when one of the last two lies at least 5 mV away. It converges in four ring runs at tt and seven at ss.
+
+Start voltage off by the curve of the lap
+-----------------------------------------
+The loop's own first cycle from the ring's lock voltage came out 1.2 to 1.5 ns late at tt, because the loop line carries the injection path that the free ring lacks. One linear correction with the ring's slope left 60 to 180 ps, since the lap's slope against vctrl changes by about 20 % between 0.70 and 0.74 V. Both decks now run a second first cycle from the corrected voltage and take a secant step on the loop's own two errors. In ``build/h3/taps_tt_c`` the errors were +1482 ps and +167 ps, and the main run's second injection then landed at +2.2 ps.
+
+Co-simulated logic kept from the previous transient
+---------------------------------------------------
+The Verilated logic is not reset by ngspice's ``reset``, and an enable that starts low gives its asynchronous reset no falling edge. A main run that followed two first-cycle runs therefore started with the logic's state from the end of the last one: a 0.8 ns up pulse at the first injection and a first cycle 2.2 ns shorter than the first-cycle run had shown from almost the same vctrl (``build/h3/taps_tt_diag``, a working copy of the taps deck that also saved vctrl, vbuf, up and dn). Both decks now raise enable for 100 ps at 0.25 ns and drop it again before the start, which resets the logic at the start of every run.
+
+Down pulse before the first injection
+-------------------------------------
+Started at its lock voltage, the loop at tt pulls vctrl down by about 70 mV before the reference is first injected, so the taps bench shows no locked cycle. In ``build/h3/taps_tt_diag2`` (the taps deck at f9b9dc1 with vctrl, vbuf, up, dn and last_lap also saved) the detector raises dn 1.1 ns after enable and holds it until the first injection at 7.1 ns, which takes vctrl from 0.729 V to 0.660 V. The line's bias follows over about 40 ns, so the lap grows from 2.0 ns to 4.1 ns within the first cycle and the third reference edge comes before the window and is not injected. The dump buffer also starts 120 mV above vctrl and swings between 0.54 V and 1.51 V over the first 100 ns. The run without the reset pulse of the logic (``build/h3/taps_tt_a``) showed the same growing lap, so the pulse is not the cause. The first-cycle runs contain the same drop, so the start-voltage search lands the second injection in band (+2.2 ps in ``build/h3/taps_tt_c``) and only the third shows the fault. The cause lies in the loop core's start after enable and is not yet found, so the taps and testmode rows stay open.
+
+Testmode runs without a shown lock
+----------------------------------
+No testmode run has yet shown the lock that test mode must wait for. At tt (``build/h3/testmode_tt_c``) the loop's start differed from its first-cycle runs and the second injection lay at -2341 ps. The loop pulled in within five cycles, but then settled with fb about 60 to 80 ps after ri, outside the 20 ps band. Entering test mode with the pad at vdd moved the error by about 400 ps while the pad was precharged from vbuf, and the connection of vctrl moved it by about 210 ps. At ss (``build/h3/testmode_ss_c``) the third reference edge was not injected, and the loop then closed the error by only 8 to 15 % a cycle, from -5.5 ns to -10 ps in 1.05 us. At ff (``build/h3/testmode_ff_c``) the first-cycle run from the ring's lock voltage reached no second injection within 60 ns, so no main run was made. All three point at the loop core's start after enable and at its static phase error, and the test rows stay open.

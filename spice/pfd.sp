@@ -16,7 +16,7 @@ xdri vdd rpi vdd dri vdd vss cmos_nand3 wn=1.26 wp=0.84
 * sel, 1.3 to 1.9 ns from the reference.
 xgr rpi wg blockb rpn vdd vss cmos_nand3
 xgr2 rpn rp vdd vss cmos_inv
-xgf fbd wg blockb fbn vdd vss cmos_nand3
+xgf fbi wg blockb fbn vdd vss cmos_nand3
 xgf2 fbn fbg vdd vss cmos_inv
 
 * the gate stays shut through the start window (stq low), where the line waits and fb may already be high,
@@ -24,13 +24,14 @@ xgf2 fbn fbg vdd vss cmos_inv
 xwg sd2 stq wgb vdd vss cmos_nand2
 xwg2 wgb wg vdd vss cmos_inv
 
-* fb two inverters later than ri at the gates
+* three unit loads on fbi, so fb reaches the gates later than ri
 * At lock the pump needs up about 45 ps wider than dn at mid-swing, because the pfet steering switches, with
 * their sources near vctrl, conduct only in the bottom sixth of their gate swing and the nfet switches above
-* about 60 %. With the paths equal the loop settled with fb 50 to 65 ps behind ri at tt (debug runs of
-* 2026-12-21 03:58), and the two stages put that offset in the detector, where it scales with gate delay.
-xfd1 fbi fbn1 vdd vss cmos_inv
-xfd2 fbn1 fbd vdd vss cmos_inv
+* about 60 %. With the paths equal the loop settled with fb 50 to 65 ps behind ri at tt 27 C, with two more
+* inverters on fb about 26 ps ahead, and with these loads within 10 ps (loop runs of 2026-12-21 04:00 to 04:45).
+xfd1 fbi fl1 vdd vss cmos_inv
+xfd2 fbi fl2 vdd vss cmos_inv
+xfd3 fbi fl3 vdd vss cmos_inv
 
 * state flip-flops, out of reset from selq (a replica stage before sel) until sel has cleared
 xw1 selq sel wn1 vdd vss cmos_nor2

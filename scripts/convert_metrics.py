@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Conversion error of the convert bench, from the conversions whose start falls in a locked cycle."""
+import bisect
 import os
 import sys
 
@@ -50,6 +51,21 @@ def locked_starts(columns, vdd, start_name, fb_name, ri_name):
     return result
 
 
+def settled_control(columns, vdd, fb_name, ri_name, control_name):
+    """(time, vctrl) at the last injection of the record that lies within the band, or None.
+
+    The start voltages of the benches that begin at lock are taken from this value."""
+    level = vdd / 2
+    time = columns["time"]
+    injections = injection_errors(crossings(time, columns[fb_name], level), crossings(time, columns[ri_name], level),
+                                  time[0], time[-1])
+    locked = [when for when, error in injections if in_band(error)]
+    if not locked:
+        return None
+    index = bisect.bisect_left(time, locked[-1])
+    return locked[-1], columns[control_name][min(index, len(time) - 1)]
+
+
 def errors(rows, offset):
     """Code times LSB minus interval minus the offset measured at typical, in seconds."""
     return [code * LSB - interval - offset for interval, code, *_ in rows]
@@ -81,12 +97,15 @@ def main():
     with open(os.path.join(folder, "convert_setup.txt")) as handle:
         offset = float(handle.read().split()[0])
     rows, intervals = read_codes(os.path.join(folder, "codes.txt"))
-    names = ("v(start)", "v(xdut.fb)", "v(xdut.ri)")
+    names = ("v(start)", "v(xdut.fb)", "v(xdut.ri)", "v(xdut.vctrl)")
     columns = read_waveform(os.path.join(folder, "convert_wave.txt"), names)
-    starts = locked_starts(columns, vdd, *names)
+    starts = locked_starts(columns, vdd, *names[:3])
     kept, notes = measure(rows, intervals, starts, offset)
     for note in notes:
         print(f"note: {note}")
+    settled = settled_control(columns, vdd, *names[1:])
+    if settled:
+        print(f"note: vctrl {settled[1]:.5f} V at the last injection in band, {settled[0] * 1e9:.1f} ns")
     if len(kept) != len(intervals):
         print(f"note: error_ps not printed: {len(kept)} of {len(intervals)} conversions gave a code from a locked start")
         return

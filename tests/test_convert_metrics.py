@@ -15,17 +15,22 @@ INTERVALS = [5.0e-9, 7.9e-9, 13.7e-9, 27.3e-9, 66.1e-9, 160.0e-9]
 FIRST = 39e-9
 
 
-def convert_folder(folder, codes, errors=None, offset=10e-12, starts=None, names=("v(start)", "v(xdut.fb)", "v(xdut.ri)")):
-    """A run folder with six conversions from 400 ns, a start every 200 ns, and their ready times."""
+def convert_folder(folder, codes, errors=None, offset=10e-12, starts=None, control=None,
+                   names=("v(start)", "v(xdut.fb)", "v(xdut.ri)", "v(xdut.vctrl)")):
+    """A run folder with six conversions from 400 ns, a start every 200 ns, and their ready times.
+
+    control: (time, volts) steps of vctrl from 0.7 V."""
     starts = starts or [400e-9 + 200e-9 * n for n in range(len(INTERVALS))]
     cycles = 32
     errors = errors if errors is not None else [2 * PS] * cycles
     injections = [FIRST + n * T_REF for n in range(cycles + 1)]
-    fb, ri, start = Signal(), Signal(), Signal()
+    fb, ri, start, vctrl = Signal(), Signal(), Signal(), Signal(level=0.7)
     add_start(fb, ri, injections, errors)
     for when in starts:
         start.pulse(when, 4e-9)
-    data = columns({names[0]: start, names[1]: fb, names[2]: ri}, injections[-1] + 2e-9)
+    for when, volts in control or []:
+        vctrl.step(when, volts)
+    data = columns({names[0]: start, names[1]: fb, names[2]: ri, names[3]: vctrl}, injections[-1] + 2e-9)
     write_wrdata(folder / "convert_wave.txt", data)
     (folder / "intervals.txt").write_text(" ".join(f"{value:.4e}" for value in INTERVALS) + "\n")
     (folder / "convert_setup.txt").write_text(f"{offset:.6e}\n")
@@ -83,6 +88,22 @@ def test_disturbance_after_the_start_is_not_counted(tmp_path):
     errors[15] = 300 * PS  # the injection at 839 ns, after the start at 800 ns
     convert_folder(tmp_path, [exact(interval) for interval in INTERVALS], errors=errors)
     assert "error_ps" in figures(run_script(tmp_path))
+
+
+def test_settled_vctrl_from_the_last_injection_in_band(tmp_path):
+    errors = [2 * PS] * 32
+    errors[29:] = [45 * PS, -45 * PS, 45 * PS]  # out of band from the injection at 1539 ns
+    convert_folder(tmp_path, [exact(interval) for interval in INTERVALS], errors=errors,
+                   control=[(1000e-9, 0.72), (1500e-9, 0.80)])
+    result = run_script(tmp_path)
+    assert "vctrl 0.72000 V at the last injection in band, 1489.0 ns" in result.stdout
+    assert "error_ps" in figures(result)
+
+
+def test_missing_vctrl_fails(tmp_path):
+    convert_folder(tmp_path, [exact(interval) for interval in INTERVALS],
+                   names=("v(start)", "v(xdut.fb)", "v(xdut.ri)", "v(vctrl)"))
+    assert run_script(tmp_path).returncode != 0
 
 
 def test_missing_result_gives_no_error(tmp_path):

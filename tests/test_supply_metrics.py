@@ -12,12 +12,12 @@ from synthetic_waves import T_REF, Signal, add_start, columns, write_wrdata  # n
 PS = 1e-12
 LSB = 50e-9 / 2048
 INTERVAL = 96.8e-9
-STARTS = [490.5e-9, 640.5e-9, 840.5e-9]
-FIRST = 39e-9
+STARTS = [158e-9, 308e-9, 608e-9]
+FIRST = 5e-9
 
 
 def supply_folder(folder, codes, errors=None):
-    cycles = 20
+    cycles = 16
     errors = errors if errors is not None else [2 * PS] * cycles
     injections = [FIRST + n * T_REF for n in range(cycles + 1)]
     fb, ri, start = Signal(), Signal(), Signal()
@@ -56,12 +56,19 @@ def test_worst_shift_in_both_orders(tmp_path, codes):
 
 
 def test_stepped_start_out_of_lock_prints_nothing(tmp_path):
-    errors = [2 * PS] * 20
-    errors[11] = -30 * PS  # the injection at 639 ns, right before the +20 mV start
+    errors = [2 * PS] * 16
+    errors[11] = -30 * PS  # the injection at 605 ns, right before the start after the +20 mV step
     supply_folder(tmp_path, (4000, 4001, 4000), errors)
     result = run_script(tmp_path)
     assert shift(result) is None
     assert "out of lock" in result.stdout
+
+
+def test_step_acting_on_the_injections_of_its_own_conversion_is_not_counted(tmp_path):
+    errors = [2 * PS] * 16
+    errors[6:9] = [80 * PS, 60 * PS, 30 * PS]  # 355 to 455 ns, after the +20 mV step at 328 ns
+    supply_folder(tmp_path, (4000, 4004, 3999), errors)
+    assert shift(run_script(tmp_path)) == pytest.approx(4 * LSB * 1e12, abs=0.01)
 
 
 def test_missing_conversion_prints_nothing(tmp_path):

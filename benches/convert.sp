@@ -9,17 +9,32 @@
 .include $ROOT/spice/hit_channel.sp
 .include $ROOT/spice/zamtofstamp.sp
 
-* from the preset
-* The transient starts from the operating point with enable low, where the preset holds vctrl, and the
-* converter is enabled at 20 ns and converts from 400 ns. A lock-voltage search in the deck would need a transient before the
-* main one, and after any earlier transient the logic in d_cosim leaves arm_start low, so no conversion
-* starts. Every corner therefore starts from the preset.
-.param tenable = 20n tfirst = 400n
-.param tend = {tfirst+600n}
+* start of the loop
+* At tt the loop starts from the preset. At ss and ff it starts at the corner's lock voltage, so that the run
+* does not spend its time acquiring. A lock-voltage search in the deck would need a transient before the main
+* one, and after any earlier transient the logic in d_cosim leaves arm_start low. A switch therefore holds
+* vctrl at start_voltage while enable is low and opens 0.1 ns after enable rises, once the preset has let go.
+* The switch stands in for .ic, which cannot be made to depend on the corner: ngspice stops with a fatal error
+* on .if with the kit's models. Enable stays low for 10 ns because the operating point leaves the line and
+* the ri flip-flop near mid-rail, and a start at once lets the line run before the first injection.
+.include $ROOT/benches/lock_voltage.sp
+.param start_voltage = {abs(process_shift) < 0.5 ? 0 : vlock}
+vforce force 0 {start_voltage}
+vhold hold 0 pwl(0 {start_voltage > 0 ? 1 : 0} {tenable + 0.1n} {start_voltage > 0 ? 1 : 0} {tenable + 0.2n} 0)
+shold xdut.vctrl force hold 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15
+
+* timeline
+* The reference edges cross mid-rail at 15 ns + k 50 ns. A start is scored only after two injections in
+* band, the third injection at the earliest, so a start at lock converts from 170 ns. From the preset the
+* loop at tt took eleven cycles to come within 20 ps, so it converts from 670 ns.
+.param tenable = 10n tref = 14.5n
+.param tfirst = {start_voltage > 0 ? 170n : 670n}
+.param tend = {tfirst+580n}
 
 * supply, reference, enable and test mode
 vdd vdd 0 {vdd}
-vref ref_in 0 pulse(0 {vdd} 37n 1n 1n 24n 50n)
+vref ref_in 0 pulse(0 {vdd} {tref} 1n 1n 24n 50n)
 rref ref_in ref 50
 ven en_in 0 pwl(0 0 {tenable} 0 {tenable+0.1n} {vdd})
 ren en_in enable 50
@@ -27,11 +42,11 @@ vtm tm_in 0 0
 rtm tm_in test_mode 50
 
 * start and stop from 50 ohm sources with 100 ps edges
-* Each start comes 55 ns after the last stop, once the logic has given its result and re-armed both
-* channels. The intervals are 5.0, 7.9, 13.7, 27.3, 66.1 and 160.0 ns.
-vstart start_in 0 pwl(0 0 {tfirst+0.0n} 0 {tfirst+0.1n} {vdd} {tfirst+4.0n} {vdd} {tfirst+4.1n} 0 {tfirst+60.0n} 0 {tfirst+60.1n} {vdd} {tfirst+64.0n} {vdd} {tfirst+64.1n} 0 {tfirst+122.9n} 0 {tfirst+123.0n} {vdd} {tfirst+126.9n} {vdd} {tfirst+127.0n} 0 {tfirst+191.6n} 0 {tfirst+191.7n} {vdd} {tfirst+195.6n} {vdd} {tfirst+195.7n} 0 {tfirst+273.9n} 0 {tfirst+274.0n} {vdd} {tfirst+277.9n} {vdd} {tfirst+278.0n} 0 {tfirst+395.0n} 0 {tfirst+395.1n} {vdd} {tfirst+399.0n} {vdd} {tfirst+399.1n} 0)
+* Each start comes 52 ns after the last stop, once the logic has given its result and re-armed both
+* channels (about 47 ns). The intervals are 5.0, 7.9, 13.7, 27.3, 66.1 and 160.0 ns.
+vstart start_in 0 pwl(0 0 {tfirst+0.0n} 0 {tfirst+0.1n} {vdd} {tfirst+4.0n} {vdd} {tfirst+4.1n} 0 {tfirst+57.0n} 0 {tfirst+57.1n} {vdd} {tfirst+61.0n} {vdd} {tfirst+61.1n} 0 {tfirst+116.9n} 0 {tfirst+117.0n} {vdd} {tfirst+120.9n} {vdd} {tfirst+121.0n} 0 {tfirst+182.6n} 0 {tfirst+182.7n} {vdd} {tfirst+186.6n} {vdd} {tfirst+186.7n} 0 {tfirst+261.9n} 0 {tfirst+262.0n} {vdd} {tfirst+265.9n} {vdd} {tfirst+266.0n} 0 {tfirst+380.0n} 0 {tfirst+380.1n} {vdd} {tfirst+384.0n} {vdd} {tfirst+384.1n} 0)
 rstart start_in start 50
-vstop stop_in 0 pwl(0 0 {tfirst+5.0n} 0 {tfirst+5.1n} {vdd} {tfirst+9.0n} {vdd} {tfirst+9.1n} 0 {tfirst+67.9n} 0 {tfirst+68.0n} {vdd} {tfirst+71.9n} {vdd} {tfirst+72.0n} 0 {tfirst+136.6n} 0 {tfirst+136.7n} {vdd} {tfirst+140.6n} {vdd} {tfirst+140.7n} 0 {tfirst+218.9n} 0 {tfirst+219.0n} {vdd} {tfirst+222.9n} {vdd} {tfirst+223.0n} 0 {tfirst+340.0n} 0 {tfirst+340.1n} {vdd} {tfirst+344.0n} {vdd} {tfirst+344.1n} 0 {tfirst+555.0n} 0 {tfirst+555.1n} {vdd} {tfirst+559.0n} {vdd} {tfirst+559.1n} 0)
+vstop stop_in 0 pwl(0 0 {tfirst+5.0n} 0 {tfirst+5.1n} {vdd} {tfirst+9.0n} {vdd} {tfirst+9.1n} 0 {tfirst+64.9n} 0 {tfirst+65.0n} {vdd} {tfirst+68.9n} {vdd} {tfirst+69.0n} 0 {tfirst+130.6n} 0 {tfirst+130.7n} {vdd} {tfirst+134.6n} {vdd} {tfirst+134.7n} 0 {tfirst+209.9n} 0 {tfirst+210.0n} {vdd} {tfirst+213.9n} {vdd} {tfirst+214.0n} 0 {tfirst+328.0n} 0 {tfirst+328.1n} {vdd} {tfirst+332.0n} {vdd} {tfirst+332.1n} 0 {tfirst+540.0n} 0 {tfirst+540.1n} {vdd} {tfirst+544.0n} {vdd} {tfirst+544.1n} 0)
 rstop stop_in stop 50
 
 * tester load on the test pad
@@ -44,12 +59,11 @@ xdut ref start stop enable test_mode atest code0 code1 code2 code3 code4 code5 c
 .control
 set wr_singlescale
 set wr_vecnames
-let first_start = 400e-9
 
 * main run
-save v(vdd) i(vdd) v(ready) v(start) v(xdut.fb) v(xdut.ri) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) @m.xdut.xlogic.xck0b.xp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xlogic.xload_ph0.xp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xlogic.xck4b.xp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xlogic.xck4c.xp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xlogic.xload_ph4.xp.msky130_fd_pr__pfet_01v8[id]
+save v(vdd) i(vdd) v(ready) v(start) v(xdut.fb) v(xdut.ri) v(xdut.vctrl) v(xdut.arm_start) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) @m.xdut.xlogic.xck0b.xp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xlogic.xload_ph0.xp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xlogic.xck4b.xp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xlogic.xck4c.xp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xlogic.xload_ph4.xp.msky130_fd_pr__pfet_01v8[id]
 run
-wrdata convert_wave.txt v(xdut.fb) v(xdut.ri) v(start)
+wrdata convert_wave.txt v(xdut.fb) v(xdut.ri) v(start) v(xdut.vctrl) v(xdut.arm_start)
 
 * offset of the code at tt: the mean error of the six codes in the clean-clone .ci/run of 2026-12-20 14:31
 * (commit 073e1a1, convert at tt), 21.16 ps
@@ -59,9 +73,11 @@ let half = vsupply / 2
 echo 5.0e-9 7.9e-9 13.7e-9 27.3e-9 66.1e-9 160.0e-9 > intervals.txt
 echo $&offset > convert_setup.txt
 echo > codes.txt
+let first_start = -1
+meas tran first_start when v(start)=$&half rise=1
 foreach n 1 2 3 4 5 6
   let ready_time = -1
-  meas tran ready_time when v(ready)=$&half rise=$n
+  meas tran ready_time when v(ready)=$&half rise=$n td=$&first_start
   if ready_time > 0
     let sample = ready_time + 1n
     let code = 0
@@ -78,32 +94,35 @@ foreach n 1 2 3 4 5 6
   end
 end
 
-* supply power over the conversions, less the logic's clock-tree model, which the flow's power counts
+* supply power from the first start to the end of the run, less the logic's clock-tree model, which the
+* flow's power counts
 * The model's five stages draw from vdd through their pfets only, and ngspice gives a pfet's id as the
 * current from its source to its drain.
-let last = first_start + 599e-9
-let supply_current = 1
-meas tran supply_current avg i(vdd) from=$&first_start to=$&last
-let tree = 0
-let drain = 1
-meas tran drain avg @m.xdut.xlogic.xck0b.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
-let tree = tree + drain
-let drain = 1
-meas tran drain avg @m.xdut.xlogic.xload_ph0.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
-let tree = tree + drain
-let drain = 1
-meas tran drain avg @m.xdut.xlogic.xck4b.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
-let tree = tree + drain
-let drain = 1
-meas tran drain avg @m.xdut.xlogic.xck4c.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
-let tree = tree + drain
-let drain = 1
-meas tran drain avg @m.xdut.xlogic.xload_ph4.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
-let tree = tree + drain
-if supply_current < 0
-  let clock_tree_mw = tree * vsupply * 1e3
-  let power_mw = (-supply_current - tree) * vsupply * 1e3
-  print clock_tree_mw power_mw
+let last = time[length(time) - 1]
+if first_start > 0
+  let supply_current = 1
+  meas tran supply_current avg i(vdd) from=$&first_start to=$&last
+  let tree = 0
+  let drain = 1
+  meas tran drain avg @m.xdut.xlogic.xck0b.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
+  let tree = tree + drain
+  let drain = 1
+  meas tran drain avg @m.xdut.xlogic.xload_ph0.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
+  let tree = tree + drain
+  let drain = 1
+  meas tran drain avg @m.xdut.xlogic.xck4b.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
+  let tree = tree + drain
+  let drain = 1
+  meas tran drain avg @m.xdut.xlogic.xck4c.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
+  let tree = tree + drain
+  let drain = 1
+  meas tran drain avg @m.xdut.xlogic.xload_ph4.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
+  let tree = tree + drain
+  if supply_current < 0
+    let clock_tree_mw = tree * vsupply * 1e3
+    let power_mw = (-supply_current - tree) * vsupply * 1e3
+    print clock_tree_mw power_mw
+  end
 end
 rusage all
 .endc

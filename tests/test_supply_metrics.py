@@ -12,8 +12,8 @@ from synthetic_waves import T_REF, Signal, add_start, columns, write_wrdata  # n
 PS = 1e-12
 LSB = 50e-9 / 2048
 INTERVAL = 96.8e-9
-STARTS = [158e-9, 308e-9, 608e-9]
-FIRST = 5e-9
+STARTS = [218e-9, 368e-9, 618e-9]
+FIRST = 15e-9
 
 
 def supply_folder(folder, codes, errors=None):
@@ -57,7 +57,7 @@ def test_worst_shift_in_both_orders(tmp_path, codes):
 
 def test_stepped_start_out_of_lock_prints_nothing(tmp_path):
     errors = [2 * PS] * 16
-    errors[11] = -30 * PS  # the injection at 605 ns, right before the start after the +20 mV step
+    errors[11] = -30 * PS  # the injection at 615 ns, right before the start after the +20 mV step
     supply_folder(tmp_path, (4000, 4001, 4000), errors)
     result = run_script(tmp_path)
     assert shift(result) is None
@@ -66,7 +66,7 @@ def test_stepped_start_out_of_lock_prints_nothing(tmp_path):
 
 def test_step_acting_on_the_injections_of_its_own_conversion_is_not_counted(tmp_path):
     errors = [2 * PS] * 16
-    errors[6:9] = [80 * PS, 60 * PS, 30 * PS]  # 355 to 455 ns, after the +20 mV step at 328 ns
+    errors[7:10] = [80 * PS, 60 * PS, 30 * PS]  # 415 to 515 ns, after the +20 mV step at 388 ns
     supply_folder(tmp_path, (4000, 4004, 3999), errors)
     assert shift(run_script(tmp_path)) == pytest.approx(4 * LSB * 1e12, abs=0.01)
 

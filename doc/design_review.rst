@@ -125,7 +125,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - L10
      - major
      - taps, testmode, supply_step and convert read the acquisition, and start voltages are chosen by VDD.
-     - Each bench finds its corner's lock voltage with a free-ring search in the deck and reads only cycles or starts whose injections lie within 20 ps.
+     - taps and testmode find their corner's lock voltage with a free-ring search in the deck. convert (at ss and ff) and supply_step cannot, because the co-simulated logic does not follow an earlier transient, so they start from a table of lock voltages chosen by process corner (``benches/lock_voltage.sp``). Every bench reads only cycles or starts whose injections lie within 20 ps.
      - taps, testmode, supply_step, convert
    * - L11
      - major

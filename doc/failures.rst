@@ -118,3 +118,11 @@ The preset's replica of the new control leg holds the line 21.8 % fast at tt 125
 Loop gain set by the pump's floor
 ---------------------------------
 With the new bias, the pump's resistor floor (res_high_po, l = 100) carried about 16 uA, most of the pump's reference, so the pump current followed the floor resistor and the supply and not the line. The gain table gave G = Icp K_T / C from 0.24 (ss 125 C) to 2.14 (ff -40 C), and above 1 the loop rings. The floor is now l = 600 (2 to 3 uA) and the mirror from vbn sets the rest. With the mirror at 1.35/9 of the vbn diode, G runs from 0.13 (ss 125 C) to 0.91 (ff -40 C) (``make gain-table``, 2026-12-20 22:02). The spread of 7 follows K_T's spread of 5.5, so no pump setting puts every pair between 0.4 and 0.8. We keep G under 1 everywhere and let the slow corner lock slowly.
+
+Corner-dependent start and ``.if``
+----------------------------------
+The convert bench must start at tt from the preset and at ss and ff from the corner's lock voltage. A ``.if`` block around ``.ic`` made ngspice 45 stop with a fatal error once the kit's models were included, after a list of undefined resistor and capacitor parameters of the kit (first attempt of ``build/h4/convert_ss1``). The same ``.ic`` without ``.if`` runs. The deck now holds vctrl through a bench switch that is closed while enable is low and opens just after enable rises, and the switch's control and source follow a start voltage of zero at tt. The start voltages are chosen by process corner from the kit's oxide thickness (``benches/lock_voltage.sp``), since VDD or temperature would mistake a sweep for a corner.
+
+Start with enable at once
+-------------------------
+With enable raised 0.2 ns into the run, the convert run at ss (``build/h4/convert_ss1``) lost its first cycles. The operating point, reached by gmin stepping, left the line's feedback and the ri flip-flop near mid-rail, so the line ran from 1.45 ns, before the first injection at 6.2 ns. The detector then pumped down for about 5 ns and vctrl fell by 15 mV, from 0.8086 to 0.7938 V. The line came about a lap slow, and the reference edge at 105 ns found the window closed, so that cycle was not injected and the loop spent the rest of the run acquiring. In the same run the logic's ``ready`` rose 0.2 ps into the run, before any start, which put a false result ahead of the six. Enable now stays low for 10 ns with vctrl held, and results are counted only from the first start.

@@ -15,7 +15,7 @@ sim: logic
 	signoff sim $(SIGNOFF_CONFIG) convert --corner tt --out build/sim | tee build/sim.log
 	$(PYTHON) scripts/show_codes.py build/sim
 
-# vctrl held by the preset at each corner, the start value of the convert bench
+# vctrl held by the preset at each corner, where the convert bench starts at tt
 preset:
 	for corner in tt ss ff; do signoff sim $(SIGNOFF_CONFIG) preset --corner $$corner --out build/preset.$$corner; done
 

@@ -23,12 +23,14 @@ shold xdut.vctrl force hold 0 hold_switch
 
 * three conversions of the same 96.8 ns interval, each started 3 ns after a reference edge, so its stop falls
 * in lap 15 of the next cycle, where a change of line speed has built up for a whole cycle
-* The reference edges cross mid-rail at 15 ns + k 50 ns. The unstepped twin starts at 218 ns, after four
-* injections. The second conversion starts at 368 ns and gets a +20 mV step 20 ns after its start, held. The
+* The reference edges cross mid-rail at 15 ns + k 50 ns. The unstepped twin starts at 368 ns, seven cycles
+* after the first injection, because the line's bias takes the first cycles to settle once the line runs (at
+* ff the first cycle came 5 ns fast from the lock voltage). The second conversion starts at 518 ns and gets a
+* +20 mV step 20 ns after its start, held. The
 * third starts relock cycles after the second, with the supply still 20 mV up, once the loop has settled to
 * the step, and gets a -20 mV step back 20 ns after its start, held to the end.
-.param tenable = 10n tref = 14.5n relock = 5
-.param tsecond = 368n tthird = {tsecond + relock * 50n}
+.param tenable = 10n tref = 14.5n relock = 6
+.param tsecond = 518n tthird = {tsecond + relock * 50n}
 .param tend = {tthird + 140n}
 vdd vdd 0 pwl(0 {vdd} {tsecond + 19.5n} {vdd} {tsecond + 20.5n} {vdd + 0.02} {tthird + 19.5n} {vdd + 0.02} {tthird + 20.5n} {vdd})
 
@@ -41,9 +43,9 @@ vtm tm_in 0 0
 rtm tm_in test_mode 50
 
 * start and stop from 50 ohm sources with 100 ps edges
-vstart start_in 0 pwl(0 0 218n 0 218.1n {vdd} 222n {vdd} 222.1n 0 {tsecond} 0 {tsecond + 0.1n} {vdd} {tsecond + 4n} {vdd} {tsecond + 4.1n} 0 {tthird} 0 {tthird + 0.1n} {vdd} {tthird + 4n} {vdd} {tthird + 4.1n} 0)
+vstart start_in 0 pwl(0 0 368n 0 368.1n {vdd} 372n {vdd} 372.1n 0 {tsecond} 0 {tsecond + 0.1n} {vdd} {tsecond + 4n} {vdd} {tsecond + 4.1n} 0 {tthird} 0 {tthird + 0.1n} {vdd} {tthird + 4n} {vdd} {tthird + 4.1n} 0)
 rstart start_in start 50
-vstop stop_in 0 pwl(0 0 314.8n 0 314.9n {vdd} 318.8n {vdd} 318.9n 0 {tsecond + 96.8n} 0 {tsecond + 96.9n} {vdd} {tsecond + 100.8n} {vdd} {tsecond + 100.9n} 0 {tthird + 96.8n} 0 {tthird + 96.9n} {vdd} {tthird + 100.8n} {vdd} {tthird + 100.9n} 0)
+vstop stop_in 0 pwl(0 0 464.8n 0 464.9n {vdd} 468.8n {vdd} 468.9n 0 {tsecond + 96.8n} 0 {tsecond + 96.9n} {vdd} {tsecond + 100.8n} {vdd} {tsecond + 100.9n} 0 {tthird + 96.8n} 0 {tthird + 96.9n} {vdd} {tthird + 100.8n} {vdd} {tthird + 100.9n} 0)
 rstop stop_in stop 50
 cpad atest 0 10p
 

@@ -26,8 +26,9 @@ shold xdut.vctrl force hold 0 hold_switch
 
 * timeline
 * The reference edges cross mid-rail at 15 ns + k 50 ns. A start is scored only after two injections in
-* band, the third injection at the earliest, so a start at lock converts from 170 ns. From the preset the
-* loop at tt took eleven cycles to come within 20 ps, so it converts from 670 ns.
+* band, the third injection at the earliest, so a start at lock converts from 170 ns. With vctrl at 0.832 V,
+* the line 27 % fast, the loop at tt took eleven cycles (build/h4/loopacq_tt), so a start from the preset
+* converts from 670 ns. In build/h4/convert_tt2 the preset held vctrl at 1.125 V and the loop took fourteen.
 .param tenable = 10n tref = 14.5n
 .param tfirst = {start_voltage > 0 ? 170n : 670n}
 .param tend = {tfirst+580n}
@@ -65,9 +66,10 @@ save v(vdd) i(vdd) v(ready) v(start) v(xdut.fb) v(xdut.ri) v(xdut.vctrl) v(xdut.
 run
 wrdata convert_wave.txt v(xdut.fb) v(xdut.ri) v(start) v(xdut.vctrl) v(xdut.arm_start)
 
-* offset of the code at tt: the mean error of the six codes in the clean-clone .ci/run of 2026-12-20 14:31
-* (commit 073e1a1, convert at tt), 21.16 ps
-let offset = 21.16e-12
+* offset of the code at tt: the mean error of the six codes of the convert run at tt of 2026-12-21 03:19
+* (build/h4/convert_tt2, commit 7299b70), 13.02 ps
+* Only one of that run's six starts was within 20 ps, because the loop settled with fb about 24 ps after ri.
+let offset = 13.02e-12
 let vsupply = v(vdd)[0]
 let half = vsupply / 2
 echo 5.0e-9 7.9e-9 13.7e-9 27.3e-9 66.1e-9 160.0e-9 > intervals.txt

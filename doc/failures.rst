@@ -142,3 +142,11 @@ The convert bench must start at tt from the preset and at ss and ff from the cor
 Start with enable at once
 -------------------------
 With enable raised 0.2 ns into the run, the convert run at ss (``build/h4/convert_ss1``) lost its first cycles. The operating point, reached by gmin stepping, left the line's feedback and the ri flip-flop near mid-rail, so the line ran from 1.45 ns, before the first injection at 6.2 ns. The detector then pumped down for about 5 ns and vctrl fell by 15 mV, from 0.8086 to 0.7938 V. The line came about a lap slow, and the reference edge at 105 ns found the window closed, so that cycle was not injected and the loop spent the rest of the run acquiring. In the same run the logic's ``ready`` rose 0.2 ps into the run, before any start, which put a false result ahead of the six. Enable now stays low for 10 ns with vctrl held, and results are counted only from the first start.
+
+Line bias settling once the line runs
+-------------------------------------
+A start at the lock voltage did not spare the convert bench its acquisition. At ff (``build/h4/convert_ff1``, vctrl held at 0.6778 V until enable, where the loop later settled at 0.6754 V) the first lap after the first injection took 2.43 ns, and the laps slowed to 3.02 ns by the end of that cycle, so the first cycle came 5.1 ns fast. While enable is low the line stands still and its bias rests at its idle level, and once the line runs the bias takes most of a cycle to settle. The detector then pumped down for 5 ns, vctrl fell by 8 mV, and the loop rang (+0.6, +1.4, +1.6, +1.2, +0.3, -0.5 and -0.3 ns at successive injections). It first came within 20 ps at 666 ns and left the band again at the next injection (36 ps), so none of the six starts was in lock and no error_ps was printed. At ss (``build/h4/convert_ss1``) the error fell by only 13 to 16 % a cycle near lock, so any start error costs many cycles there. The fix belongs to the line's bias and to the loop's damping, and the bench does not work round it.
+
+Preset and static phase error at tt
+-----------------------------------
+In the convert run at tt (``build/h4/convert_tt2``, 2026-12-21 03:19) the preset held vctrl at 1.125 V, where the line runs about 43 % fast, so the first error was -21.7 ns and the loop took fourteen cycles to come within 20 ps (at 766 ns). From then on fb came 7 to 42 ps after ri, about 24 ps on average over nine injections, so the loop did not stay in the 20 ps band and only one of the six starts was scored. The six codes (205, 324, 561, 1118, 2709 and 6555) erred by -5.1 to +37.7 ps, with a mean of 13.02 ps, which the bench now subtracts, and a worst of 24.7 ps from that mean. The fixes belong to the preset (10 to 30 % fast) and to the loop's static phase error. The bench keeps its 20 ps rule.

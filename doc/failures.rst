@@ -137,7 +137,7 @@ In the fine run at ss -40 C of 2026-12-21 02:40 one hit read phase 6 from the fi
 
 Corner-dependent start and ``.if``
 ----------------------------------
-The convert bench must start at tt from the preset and at ss and ff from the corner's lock voltage. A ``.if`` block around ``.ic`` made ngspice 45 stop with a fatal error once the kit's models were included, after a list of undefined resistor and capacitor parameters of the kit (first attempt of ``build/h4/convert_ss1``). The same ``.ic`` without ``.if`` runs. The deck now holds vctrl through a bench switch that is closed while enable is low and opens just after enable rises, and the switch's control and source follow a start voltage of zero at tt. The start voltages are chosen by process corner from the kit's oxide thickness (``benches/lock_voltage.sp``), since VDD or temperature would mistake a sweep for a corner.
+The convert bench must start at tt from the preset and at ss and ff from the corner's lock voltage. A ``.if`` block around ``.ic`` made ngspice 45 stop with a fatal error once the kit's models were included, after a list of undefined resistor and capacitor parameters of the kit (first attempt of ``build/h4/convert_ss1``). The same ``.ic`` without ``.if`` runs. The deck now holds vctrl through a bench switch that is closed while enable is low and opens just after enable rises. At tt the start voltage is zero, which leaves the switch open and the preset in charge. The start voltages are chosen by process corner from the kit's oxide thickness (``benches/lock_voltage.sp``), since VDD or temperature would mistake a sweep for a corner.
 
 Start with enable at once
 -------------------------
@@ -150,3 +150,7 @@ A start at the lock voltage did not spare the convert bench its acquisition. At 
 Preset and static phase error at tt
 -----------------------------------
 In the convert run at tt (``build/h4/convert_tt2``, 2026-12-21 03:19) the preset held vctrl at 1.125 V, where the line runs about 43 % fast, so the first error was -21.7 ns and the loop took fourteen cycles to come within 20 ps (at 766 ns). From then on fb came 7 to 42 ps after ri, about 24 ps on average over nine injections, so the loop did not stay in the 20 ps band and only one of the six starts was scored. The six codes (205, 324, 561, 1118, 2709 and 6555) erred by -5.1 to +37.7 ps, with a mean of 13.02 ps, which the bench now subtracts, and a worst of 24.7 ps from that mean. The fixes belong to the preset (10 to 30 % fast) and to the loop's static phase error. The bench keeps its 20 ps rule.
+
+Static phase error in the supply_step run
+-----------------------------------------
+In the supply_step run at tt (``build/h4/supply_tt1``, 2026-12-21 03:55, vctrl held at 0.7146 V until enable) the first cycle came 2.1 ns fast, as at ff, and the loop was within 20 ps at 266 ns. It then drifted to fb 30 to 56 ps after ri before the first step, so none of the three starts was scored and no shift_ps was printed. The codes were 3966 (twin), 3965 (+20 mV step) and 3966 (-20 mV step). The fix belongs to the loop's static phase error, as in the convert run at tt.

@@ -119,6 +119,26 @@ Loop gain set by the pump's floor
 ---------------------------------
 With the new bias, the pump's resistor floor (res_high_po, l = 100) carried about 16 uA, most of the pump's reference, so the pump current followed the floor resistor and the supply and not the line. The gain table gave G = Icp K_T / C from 0.24 (ss 125 C) to 2.14 (ff -40 C), and above 1 the loop rings. The floor is now l = 600 (2 to 3 uA) and the mirror from vbn sets the rest. With the mirror at 1.35/9 of the vbn diode, G runs from 0.13 (ss 125 C) to 0.91 (ff -40 C) (``make gain-table``, 2026-12-20 22:02). The spread of 7 follows K_T's spread of 5.5, so no pump setting puts every pair between 0.4 and 0.8. We keep G under 1 everywhere and let the slow corner lock slowly.
 
+Lock search stuck above the new line's lock voltage
+---------------------------------------------------
+The taps and testmode decks searched the free ring's lock voltage by secant steps from 1.1 V and 0.9 V. The redesigned line locks near 0.72 V at tt, and a step to 0.5 V stopped the ring, so at tt the search used all seven tries before its slope run and the taps deck ran no main run at all (``build/h3/taps_tt_base``). The search now starts from 0.8 V and 0.7 V, times one lap a try, and takes the lap's slope from the secant steps when one of the last two lies at least 5 mV away. It converges in four ring runs at tt and seven at ss.
+
+Start voltage off by the curve of the lap
+-----------------------------------------
+The loop's own first cycle from the ring's lock voltage came out 1.2 to 1.6 ns late at tt, mostly because the loop pulls vctrl down before its first injection (see below). One linear correction with the ring's slope left 60 to 180 ps, since the lap's slope against vctrl changes by about 20 % between 0.70 and 0.74 V. Both decks now run a second first cycle from the corrected voltage and take a secant step on the loop's own two errors. In ``build/h3/taps_tt_c`` the errors were +1482 ps and +167 ps, and the main run's second injection then landed at +2.2 ps.
+
+Co-simulated logic kept from the previous transient
+---------------------------------------------------
+The Verilated logic is not reset by ngspice's ``reset``, and an enable that starts low gives its asynchronous reset no falling edge. A main run that followed two first-cycle runs therefore started with the logic's state from the end of the last one: a 0.8 ns up pulse at the first injection and a first cycle 2.2 ns shorter than the first-cycle run had shown from almost the same vctrl (``build/h3/taps_tt_diag``, a working copy of the taps deck that also saved vctrl, vbuf, up and dn). Both decks now raise enable for 100 ps at 0.25 ns and drop it again before the start, which resets the logic at the start of every run.
+
+Down pulse before the first injection
+-------------------------------------
+Started at its lock voltage, the loop at tt pulls vctrl down by about 70 mV before the reference is first injected, so the taps bench shows no locked cycle. In ``build/h3/taps_tt_diag2`` (the taps deck at f9b9dc1 with vctrl, vbuf, up, dn and last_lap also saved) the detector raises dn 1.1 ns after enable and holds it until the first injection at 7.1 ns, which takes vctrl from 0.729 V to 0.660 V. The line's bias follows over about 40 ns, so the lap grows from 2.0 ns to 4.1 ns within the first cycle and the third reference edge comes before the window and is not injected. The dump buffer also starts 120 mV above vctrl and swings between 0.54 V and 1.51 V over the first 100 ns. The run without the reset pulse of the logic (``build/h3/taps_tt_a``) showed the same growing lap, so the pulse is not the cause. The first-cycle runs contain the same drop, so the start-voltage search lands the second injection in band (+2.2 ps in ``build/h3/taps_tt_c``) and only the third shows the fault. The cause lies in the loop core's start after enable and is not yet found, so the taps and testmode rows stay open.
+
+Testmode runs without a shown lock
+----------------------------------
+No testmode run has yet shown the lock that test mode must wait for. At tt (``build/h3/testmode_tt_c``) the loop's start differed from its first-cycle runs and the second injection lay at -2341 ps. The loop pulled in within five cycles, but then settled with fb about 60 to 80 ps after ri, outside the 20 ps band. Entering test mode with the pad at vdd moved the error by about 400 ps while the pad was precharged from vbuf, and the connection of vctrl moved it by about 210 ps. At ss (``build/h3/testmode_ss_c``) the third reference edge was not injected, and the loop then closed the error by only 8 to 15 % a cycle, from -5.5 ns to -10 ps in 1.05 us. At ff (``build/h3/testmode_ff_c``) the first-cycle run from the ring's lock voltage reached no second injection within 60 ns, so no main run was made. All three point at the loop core's start after enable and at its static phase error, and the test rows stay open.
+
 Fine steps read from one hit
 ----------------------------
 The fine bench used to give its steps as the differences between the arrival times of neighbouring async fine elements for a single hit. Read from the code transitions of a sweep, the steps come out wider, most of all at -40 C. In the fine run at tt 27 C of 2026-12-21 02:11 the element arrivals differed by 19.1 to 20.6 ps, while the transitions lay 20.5 to 26.9 ps apart, and at tt -40 C (02:18) the transitions reached 30.0 ps against the 29.30 ps limit. Within one tap the async elements get faster as the hit moves later (arbiter 5's by about 17 ps over the tap at tt 27 C) while the sync edge stays put, so each LSB of hit moves an arbiter's margin by only about 0.8 LSB. The sync and async fine elements share the channel's bias copy, and the sync elements' edge kicks vbn while the async edges are still on their way (L11). The fine element's starving nfet is now 17.1 um, 0.95 of the line's instead of 0.875, which brought the widest step at -40 C to 26.9 ps at tt and 27.5 ps at ss (runs of 02:33), and to 28.2 and 26.6 ps in the runs at commit 2dd8cd3 (03:20 and 03:25). It also lowers the narrowest steps, and the separate bias copies for the sync and async fine elements remain the fix.
@@ -134,6 +154,30 @@ A fine run took about 15 CPU-minutes. Its lock search ran the whole deck, channe
 First level ahead of the sync select
 ------------------------------------
 In the fine run at ss -40 C of 2026-12-21 02:40 one hit read phase 6 from the first level while the sync select still took phase 5's tap, so its fine count said the end of a tap and the code read 56 between 47 and 50. The spare steps absorb one step each way, and here the first-level boundary led the sync select's by more. The post script now groups the arbiter flips by the sync edge they were compared with, so the steps are still read, and it prints ``sweep_monotonic = 0`` for such a sweep. The sync elements' three unit loads were chosen on the first-cut element, and their offset against the first level has not been set again for the present fine element, so this stays open with the tap-boundary DNL.
+
+Pump down source winding up during a pulse
+------------------------------------------
+The first loop runs of the redesigned core (tt 125 C, 2026-12-20 22:52) emptied vctrl from 0.79 V to 0.54 V within 70 ns of enable, then skipped reference cycles, and after the second enable took vctrl to the rail. The buffer held the dump node at vctrl by driving the down source's gate, so during a dn pulse, when the down source sinks from vctrl and not from the dump node, the up current alone charged the dump node and the buffer raised the down gate further. A long dn pulse from a fast line at enable therefore grew into a large down current into vctrl. The down gate is now set by a replica leg (a copy of the up and down sources and their closed switches) whose middle node an amplifier holds at vctrl, and the dump node has a unity-gain buffer of its own. Nothing in the replica leg switches, so its gate cannot wind up. The pump bench at tt (2026-12-21 01:46) gives up and down within 0.26 % from 0.25 V to 1.5 V.
+
+Reference edge taken while ri still rested high
+-----------------------------------------------
+With ri resting high between injections, a loop run at tt from a line 4 % slow (2026-12-21 02:05, debug deck) lost two cycles in three. The ri flip-flop was armed by a latch set from last_lap a lap before the window, so a reference edge that came in that lap flipped the flip-flop while ri still rested high. No edge reached element 0, and because the flip-flop was armed the late flag stayed low. The flip-flops are now armed only after ri has taken its starting state.
+
+Detector gate glitching at the window opening
+---------------------------------------------
+In the first run with the replica pump (tt 27 C, 2026-12-21 01:48) the loop settled with fb 1.3 to 1.9 ns ahead of ri. The reference copy rests high with ri, and it fell only after the window gate had opened, so the detector's up flip-flop was set at every opening and the loop balanced fb against sel. The gate now opens two gates after sel, and ri takes its starting state well before sel (next entry).
+
+Window opened after the reference edge of a locked loop
+-------------------------------------------------------
+With ri, the arming and sel all launched from ph8 of lap 15, the ri flip-flops were armed 0.3 ns before fb at tt (debug run of 2026-12-21 02:25), while at lock the reference edge must come 0.45 ns before fb to put ri on fb. A loop that had pulled in from 3.8 ns fast then flagged every other reference edge late and never locked. ri now takes its starting state and arms the flip-flops from a window from ph0 to ph4 of lap 15, between element 0's two edges of the lap, and sel keeps its window from ph8 to ph11, set only once armed. The flip-flops are armed about 1.3 ns before fb at tt.
+
+Late pulse too short to pull a slow line in
+-------------------------------------------
+A reference edge before the window gave a fixed up pulse from sel to ph15, about 0.8 ns at tt whatever the lag, so a line 5 ns slow gained about 2 mV of vctrl every other cycle (debug run of 2026-12-21 02:15). The up pulse now starts at the late reference edge and ends at ph15, so it follows the lag.
+
+Pump bench reading a loop gain from another operating point
+-----------------------------------------------------------
+At ff the pump bench gave no phase margin (2026-12-21 02:55): after its DC sweep the operating point for the AC analyses was found by source stepping and landed on another solution, where the replica loop's phase ran to -540 degrees. The AC analyses now run first, from the operating point that the nodesets start, with nodesets on both amplifiers' outputs.
 
 Corner-dependent start and ``.if``
 ----------------------------------

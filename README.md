@@ -69,15 +69,15 @@ All figures are schematic, since no block is drawn yet. Unless a row says otherw
 | static_phase_error (loop) | 20 ps | 217 ps (tt -40 C), 409 ps (tt 125 C): the last 20 injections still hold the acquisition; the settled ones at tt read -11 to +15 ps | no |
 | loop_stability (loop) | 1.0 | 1.19 (tt -40 C), 1.55 (tt 125 C), 2.07 (ff -40 C), 2.44 (ff 125 C), none at ss | no |
 | pump_stability (pump) | 60 deg | 92.3 (tt), 94.8 (ss), 95.2 (ff) | yes |
-| tap_position (taps, 20 mismatch samples, tt, 110 ns run) | 40 ps | 49.9 to 3535 ps | no |
+| tap_position (taps, tt without mismatch, `build/h3/taps_tt_c` on f9b9dc1; the 20 mismatch samples were not run) | 40 ps | none: the second injection lay at +2.2 ps, but the third reference edge was not injected (doc/failures.rst, "Down pulse before the first injection") | no |
 | fine_lsb_min (fine, code transitions of the sweep) | 19.53 ps | 20.37 (tt -40 C), 16.02 (tt 125 C), 24.01 (ss -40 C), 15.77 (ss 125 C), 16.34 (ff -40 C), 16.97 (ff 125 C), from `signoff sim` runs of the fine bench at commit 2dd8cd3 (build/h2/fine_*, started 2026-12-21 03:14 to 03:25) | no |
 | fine_lsb_max (fine, same runs) | 29.30 ps | 28.20, 19.17, 26.63, 17.40, 22.72, 19.21 (same order) | yes |
 | convert_typical (convert, tt) | 60 ps | none printed: in `build/h4/convert_tt2` (`signoff sim`, 2026-12-21 03:19, commit 7299b70) only the 27.3 ns start was within 20 ps, because the loop settled with fb 7 to 42 ps after ri. Its codes 205, 324, 561, 1118, 2709, 6555 for 5.0, 7.9, 13.7, 27.3, 66.1 and 160.0 ns err by -5.1 to +37.7 ps, mean 13.02 ps (now the bench's offset), worst 24.7 ps from the mean | no |
 | conversion_error (convert) | 60 ps | none printed. tt as above. ff (`build/h4/convert_ff1`, 03:19, commit 7299b70): no start in lock, the loop rang after a first cycle 5.1 ns fast; its codes 200, 321, 563, 1106, 2704, 6559 err by -311 to +119 ps from the tt offset. ss (`build/h4/convert_ss1`, 02:42, an earlier deck that raised enable 0.2 ns into the run, circuits of 4b8df9e): no start in lock, a skipped injection at 106 ns and a loop that closes 13 to 16 % of its error a cycle | no |
 | power (convert, tt) | 3.0 mW | 2.07 mW (`build/h4/convert_tt2`, from the first start to the end of the run) | yes |
 | supply_step (tt) | 150 ps | none printed: in `build/h4/supply_tt1` (`signoff sim`, 2026-12-21 03:55, commit 008e287) no start was within 20 ps, because the loop settled with fb 30 to 56 ps after ri before the steps. The twin, the +20 mV and the -20 mV conversions of 96.8 ns gave 3966, 3965 and 3966, shifts of -24.4 and 0 ps | no |
-| test_pad (testmode, 1.0 to 1.5 us after test mode on) | 5 mV | 8.88 (tt), 88.6 (ss), 5.25 (ff) | no |
-| test_relock (testmode) | 2 us | 1.48 (tt), 1.28 (ff), none at ss | no |
+| test_pad (testmode, last reference cycle of 1.5 us in test mode; `build/h3/testmode_tt_c`, `testmode_ss_c`, `testmode_ff_c` on f9b9dc1) | 5 mV | none at any corner: no lock before test mode at tt and ss, and no main run at ff (doc/failures.rst) | no |
+| test_relock (testmode, windows of 1.5 us on and 0.6 us off, same runs) | 2 us | none at any corner, as for test_pad | no |
 | mux_leakage (leak, 125 C) | 1 nA | 0.0104 (tt), 0.0507 (ss), 0.0083 (ff) | yes |
 | logic_bench (Icarus, register level) | 0 | 0 failures | yes |
 | logic_reset (Icarus) | 0 | 0 unknown outputs | yes |
@@ -92,7 +92,7 @@ Runs of the single-bench targets, all at tt 27 C, made from 16:06 on 2026-12-20 
 
 CPU of the whole-converter benches, one thread each, two runs at a time on a machine with a load of about 9 (wall time from ngspice's rusage, CPU about 0.99 of it by `ps`): convert at tt from the preset, 1.25 us, 49.6 minutes (`build/h4/convert_tt2`); convert at ff from its lock voltage, 0.75 us, 32.9 minutes (`build/h4/convert_ff1`); convert at ss, 0.74 us, 31.4 minutes (`build/h4/convert_ss1`); supply_step at tt from its lock voltage, 0.96 us, 39.7 minutes (`build/h4/supply_tt1`), against an aim of 22. That is about 2.4 s of CPU per simulated ns with the set-up included. The aims of 35 minutes at tt and 28 at ss and ff are missed: six conversions need 540 ns from the first start, since the logic re-arms about 47 ns after each stop, a start at lock waits three injections, and the tt run waits for the loop to acquire from the preset.
 
-CPU time: decks with the logic in d_cosim cost much more than their device count suggests, because ngspice integrates any deck with a code model at a tighter tolerance (see doc/failures.rst); the sign-off configuration sets xtrtol = 3. The whole converter takes about five minutes to set up its netlist before the transient starts; the 1 us convert bench then took 33 minutes at xtrtol 7 on a machine with five other runs (2026-12-20 13:18), and a loop bench of 1.7 us about 17 CPU-minutes at xtrtol 7. In the clean-clone run above, the convert run at tt ran from 14:58 to 16:01 (63 minutes, about 54 CPU-minutes), the last of the runs to end; `make test` took 93 minutes in all, against the 30-minute aim. The six fine runs above took 4.6 to 5.9 CPU-minutes each (`/usr/bin/time`, two at a time on a machine with a load of about 8), against about 15 before the lock search ran in one transient. Which taps a sweep crosses depends on where the lock leaves the hits, and the step figures move with it: at ff 125 C the narrowest step was 13.94 ps in a run of the previous commit (cc11087, 03:02) against 16.97 ps here, and at tt -40 C the widest was 27.30 ps against 28.20 ps.
+CPU time: decks with the logic in d_cosim cost much more than their device count suggests, because ngspice integrates any deck with a code model at a tighter tolerance (see doc/failures.rst); the sign-off configuration sets xtrtol = 3. The whole converter takes about five minutes to set up its netlist before the transient starts; the 1 us convert bench then took 33 minutes at xtrtol 7 on a machine with five other runs (2026-12-20 13:18), and a loop bench of 1.7 us about 17 CPU-minutes at xtrtol 7. In the clean-clone run above, the convert run at tt ran from 14:58 to 16:01 (63 minutes, about 54 CPU-minutes), the last of the runs to end; `make test` took 93 minutes in all, against the 30-minute aim. The six fine runs above took 4.6 to 5.9 CPU-minutes each (`/usr/bin/time`, two at a time on a machine with a load of about 8), against about 15 before the lock search ran in one transient. Which taps a sweep crosses depends on where the lock leaves the hits, and the step figures move with it: at ff 125 C the narrowest step was 13.94 ps in a run of the previous commit (cc11087, 03:02) against 16.97 ps here, and at tt -40 C the widest was 27.30 ps against 28.20 ps. The taps and testmode rows above come from single-corner runs (`signoff sim`) of the branch on a machine shared with six other runs. A taps run at tt without mismatch (`build/h3/taps_tt_c`) took 6.2 CPU-minutes: about 2 minutes for the netlist and the four free-ring runs of the lock search, about 2 for the two first-cycle runs of 60 ns and 2.3 for the 107.5 ns main run (1.3 s of CPU per simulated ns). Every loop run also evaluates the unpowered search ring, and every ring run the unpowered loop, because a deck that chose between them with `.if` on a deck parameter stopped with the kit's own parameters undefined. The testmode bench simulates 2.63 us after its start: 40.2 CPU-minutes at tt and 37.6 at ss. At ff the first-cycle run found no second injection, so the run stopped after 1.9 CPU-minutes.
 
 ## Layout of the repository
 

@@ -1,5 +1,4 @@
-* convert: the whole converter from the preset, six intervals from 5 to 160 ns in one run
-* included levels
+* convert: the whole converter, six intervals from 5 to 160 ns in one run
 .include $ROOT/spice/ref_buffer.sp
 .include $ROOT/spice/inject.sp
 .include $ROOT/spice/pfd.sp
@@ -10,21 +9,45 @@
 .include $ROOT/spice/hit_channel.sp
 .include $ROOT/spice/zamtofstamp.sp
 
-* supply, reference, enable after the preset has held vctrl for 20 ns
+* start of the loop
+* At tt the loop starts from the preset. At ss and ff it starts at the corner's lock voltage, so that the run
+* does not spend its time acquiring. A lock-voltage search in the deck would need a transient before the main
+* one, and after any earlier transient the logic in d_cosim leaves arm_start low. A switch therefore holds
+* vctrl at start_voltage while enable is low and opens 0.1 ns after enable rises, once the preset has let go.
+* The switch stands in for .ic, which cannot be made to depend on the corner: ngspice stops with a fatal error
+* on .if with the kit's models. Enable stays low for 10 ns because the operating point leaves the line and
+* the ri flip-flop near mid-rail, and a start at once lets the line run before the first injection.
+.include $ROOT/benches/lock_voltage.sp
+.param start_voltage = {abs(process_shift) < 0.5 ? 0 : vlock}
+vforce force 0 {start_voltage}
+vhold hold 0 pwl(0 {start_voltage > 0 ? 1 : 0} {tenable + 0.1n} {start_voltage > 0 ? 1 : 0} {tenable + 0.2n} 0)
+shold xdut.vctrl force hold 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15
+
+* timeline
+* The reference edges cross mid-rail at 15 ns + k 50 ns. A start is scored only after two injections in
+* band, the third injection at the earliest, so a start at lock converts from 170 ns. With vctrl at 0.832 V,
+* the line 27 % fast, the loop at tt took eleven cycles (build/h4/loopacq_tt), so a start from the preset
+* converts from 670 ns. In build/h4/convert_tt2 the preset held vctrl at 1.125 V and the loop took fourteen.
+.param tenable = 10n tref = 14.5n
+.param tfirst = {start_voltage > 0 ? 170n : 670n}
+.param tend = {tfirst+580n}
+
+* supply, reference, enable and test mode
 vdd vdd 0 {vdd}
-vref ref_in 0 pulse(0 {vdd} 37n 1n 1n 24n 50n)
+vref ref_in 0 pulse(0 {vdd} {tref} 1n 1n 24n 50n)
 rref ref_in ref 50
-ven en_in 0 pwl(0 0 20n 0 20.1n {vdd})
+ven en_in 0 pwl(0 0 {tenable} 0 {tenable+0.1n} {vdd})
 ren en_in enable 50
 vtm tm_in 0 0
 rtm tm_in test_mode 50
 
-* start and stop from 50 ohm sources with 100 ps edges; the first start at 400 ns, once the loop has settled
-* from the preset (within 12 ps by 390 ns in a loop run at tt), each later start 55 ns after the last stop,
-* once the logic has given its result and re-armed both channels
-vstart start_in 0 pwl(0 0 400.0n 0 400.1n {vdd} 404.0n {vdd} 404.1n 0 460.0n 0 460.1n {vdd} 464.0n {vdd} 464.1n 0 522.9n 0 523.0n {vdd} 526.9n {vdd} 527.0n 0 591.6n 0 591.7n {vdd} 595.6n {vdd} 595.7n 0 673.9n 0 674.0n {vdd} 677.9n {vdd} 678.0n 0 795.0n 0 795.1n {vdd} 799.0n {vdd} 799.1n 0)
+* start and stop from 50 ohm sources with 100 ps edges
+* Each start comes 52 ns after the last stop, once the logic has given its result and re-armed both
+* channels (about 47 ns). The intervals are 5.0, 7.9, 13.7, 27.3, 66.1 and 160.0 ns.
+vstart start_in 0 pwl(0 0 {tfirst+0.0n} 0 {tfirst+0.1n} {vdd} {tfirst+4.0n} {vdd} {tfirst+4.1n} 0 {tfirst+57.0n} 0 {tfirst+57.1n} {vdd} {tfirst+61.0n} {vdd} {tfirst+61.1n} 0 {tfirst+116.9n} 0 {tfirst+117.0n} {vdd} {tfirst+120.9n} {vdd} {tfirst+121.0n} 0 {tfirst+182.6n} 0 {tfirst+182.7n} {vdd} {tfirst+186.6n} {vdd} {tfirst+186.7n} 0 {tfirst+261.9n} 0 {tfirst+262.0n} {vdd} {tfirst+265.9n} {vdd} {tfirst+266.0n} 0 {tfirst+380.0n} 0 {tfirst+380.1n} {vdd} {tfirst+384.0n} {vdd} {tfirst+384.1n} 0)
 rstart start_in start 50
-vstop stop_in 0 pwl(0 0 405.0n 0 405.1n {vdd} 409.0n {vdd} 409.1n 0 467.9n 0 468.0n {vdd} 471.9n {vdd} 472.0n 0 536.6n 0 536.7n {vdd} 540.6n {vdd} 540.7n 0 618.9n 0 619.0n {vdd} 622.9n {vdd} 623.0n 0 740.0n 0 740.1n {vdd} 744.0n {vdd} 744.1n 0 955.0n 0 955.1n {vdd} 959.0n {vdd} 959.1n 0)
+vstop stop_in 0 pwl(0 0 {tfirst+5.0n} 0 {tfirst+5.1n} {vdd} {tfirst+9.0n} {vdd} {tfirst+9.1n} 0 {tfirst+64.9n} 0 {tfirst+65.0n} {vdd} {tfirst+68.9n} {vdd} {tfirst+69.0n} 0 {tfirst+130.6n} 0 {tfirst+130.7n} {vdd} {tfirst+134.6n} {vdd} {tfirst+134.7n} 0 {tfirst+209.9n} 0 {tfirst+210.0n} {vdd} {tfirst+213.9n} {vdd} {tfirst+214.0n} 0 {tfirst+328.0n} 0 {tfirst+328.1n} {vdd} {tfirst+332.0n} {vdd} {tfirst+332.1n} 0 {tfirst+540.0n} 0 {tfirst+540.1n} {vdd} {tfirst+544.0n} {vdd} {tfirst+544.1n} 0)
 rstop stop_in stop 50
 
 * tester load on the test pad
@@ -32,38 +55,77 @@ cpad atest 0 10p
 
 xdut ref start stop enable test_mode atest code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 ready overflow vdd 0 zamtofstamp
 
-* vctrl starts at the preset's own settled voltage (make preset: 1.017 V tt, 1.098 V ss, 0.881 V ff),
-* which saves the 20 pF charge from 0 V that the loop bench already covers
-.param vpreset = {vdd < 1.7 ? 1.098 : (vdd < 1.9 ? 1.017 : 0.881)}
-.ic v(xdut.vctrl)={vpreset}
-.options klu bypass=1
-.save v(vdd) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) i(vdd)
-.tran 20p 1000n 0 100p
+.options klu bypass=1 noinit
+.tran 20p {tend} 0 100p
 .control
+set wr_singlescale
+set wr_vecnames
+
+* main run
+save v(vdd) i(vdd) v(ready) v(start) v(xdut.fb) v(xdut.ri) v(xdut.vctrl) v(xdut.arm_start) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) @m.xdut.xlogic.xck0b.xp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xlogic.xload_ph0.xp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xlogic.xck4b.xp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xlogic.xck4c.xp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xlogic.xload_ph4.xp.msky130_fd_pr__pfet_01v8[id]
 run
-* offset of the code at tt: the mean error of the six codes in the clean-clone .ci/run of 2026-12-20 14:31
-* (commit 073e1a1, convert at tt), 21.16 ps
-let offset = 21.16e-12
-meas tran vsupply find v(vdd) at=1n
+wrdata convert_wave.txt v(xdut.fb) v(xdut.ri) v(start) v(xdut.vctrl) v(xdut.arm_start)
+
+* offset of the code at tt: the mean error of the six codes of the convert run at tt of 2026-12-21 03:19
+* (build/h4/convert_tt2, commit 7299b70), 13.02 ps
+* Only one of that run's six starts was within 20 ps, because the loop settled with fb about 24 ps after ri.
+let offset = 13.02e-12
+let vsupply = v(vdd)[0]
 let half = vsupply / 2
 echo 5.0e-9 7.9e-9 13.7e-9 27.3e-9 66.1e-9 160.0e-9 > intervals.txt
 echo $&offset > convert_setup.txt
+echo > codes.txt
+let first_start = -1
+meas tran first_start when v(start)=$&half rise=1
 foreach n 1 2 3 4 5 6
-  meas tran ready$n when v(ready)=$&half rise=$n
-  let sample = ready$n + 1n
-  let code = 0
-  let weight = 1
-  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran bit find v(code$k) at=$&sample
-    if bit > half
-      let code = code + weight
+  let ready_time = -1
+  meas tran ready_time when v(ready)=$&half rise=$n td=$&first_start
+  if ready_time > 0
+    let sample = ready_time + 1n
+    let code = 0
+    let weight = 1
+    foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let bit = -1
+      meas tran bit find v(code$k) at=$&sample
+      if bit > half
+        let code = code + weight
+      end
+      let weight = weight * 2
     end
-    let weight = weight * 2
+    echo $&ready_time $&code >> codes.txt
   end
-  echo $&code >> codes.txt
 end
-meas tran supply_current avg i(vdd) from=400n to=999n
-let power_mw = -supply_current * vsupply * 1e3
-print power_mw
+
+* supply power from the first start to the end of the run, less the logic's clock-tree model, which the
+* flow's power counts
+* The model's five stages draw from vdd through their pfets only, and ngspice gives a pfet's id as the
+* current from its source to its drain.
+let last = time[length(time) - 1]
+if first_start > 0
+  let supply_current = 1
+  meas tran supply_current avg i(vdd) from=$&first_start to=$&last
+  let tree = 0
+  let drain = 1
+  meas tran drain avg @m.xdut.xlogic.xck0b.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
+  let tree = tree + drain
+  let drain = 1
+  meas tran drain avg @m.xdut.xlogic.xload_ph0.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
+  let tree = tree + drain
+  let drain = 1
+  meas tran drain avg @m.xdut.xlogic.xck4b.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
+  let tree = tree + drain
+  let drain = 1
+  meas tran drain avg @m.xdut.xlogic.xck4c.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
+  let tree = tree + drain
+  let drain = 1
+  meas tran drain avg @m.xdut.xlogic.xload_ph4.xp.msky130_fd_pr__pfet_01v8[id] from=$&first_start to=$&last
+  let tree = tree + drain
+  if supply_current < 0
+    let clock_tree_mw = tree * vsupply * 1e3
+    let power_mw = (-supply_current - tree) * vsupply * 1e3
+    print clock_tree_mw power_mw
+  end
+end
+rusage all
 .endc
 .end

@@ -92,7 +92,7 @@ cl_tm_pre tm_pre 0 20f
 cl_tm_con tm_con 0 20f
 
 xlogic vdd vss
-+ ph0 ph4 enable test_mode start_hit stop_hit start_q0 start_q1 start_q2 start_q3 start_q4
++ ph0 ph4 vss vss enable test_mode start_hit stop_hit start_q0 start_q1 start_q2 start_q3 start_q4
 + start_q5 start_q6 start_q7 start_f0 start_f1 start_f2 start_f3 start_f4 start_f5 start_f6
 + start_f7 start_f8 start_f9 stop_q0 stop_q1 stop_q2 stop_q3 stop_q4 stop_q5 stop_q6 stop_q7
 + stop_f0 stop_f1 stop_f2 stop_f3 stop_f4 stop_f5 stop_f6 stop_f7 stop_f8 stop_f9 last_lap

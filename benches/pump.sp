@@ -1,26 +1,37 @@
-* pump: stability and start-up of the charge pump's dump buffer
+* pump: up and down currents over the control range, the buffer's offset and stability, and start-up
 .include $ROOT/spice/charge_pump.sp
 
-* near-lock control voltage of each corner, told apart by its supply
-.param vlock = {vdd < 1.7 ? 1.25 : (vdd < 1.9 ? 0.8 : 0.65)}
-
 vdd vdd 0 {vdd}
-vctrl vctrl 0 {vlock}
+vctrl vctrl 0 {vdd/2}
 xbias vctrl vbn vbp vdd 0 delay_bias
 
-* detector idle, pump current steered into the dump node
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
+* steering driven through 1 kohm, idle
+vup up_in 0 0
+rup up_in up 1k
+vupb upb_in 0 {vdd}
+rupb upb_in upb 1k
+vdn dn_in 0 0
+rdn dn_in dn 1k
+vdnb dnb_in 0 {vdd}
+rdnb dnb_in dnb 1k
 
-* loop broken between the buffer's output and its inverting input
-xcore up upb dn dnb vctrl dump nbias vbn vdd 0 pump_core
-xbuffer vctrl inn dump nbias vdd 0 pump_buffer
+* dump buffer's loop broken between its output and its inverting input, replica loop closed
+xcore up upb dn dnb vctrl dump ndrive rep vbn vdd 0 pump_core
+xamp rep vctrl ndrive abias vdd 0 pump_buffer
+xbuffer vctrl inn dump bbias vdd 0 pump_buffer
 lbreak dump inn 1e3
 cbreak inn drive 1
 vdrive drive 0 dc 0 ac 1
-cw_nbias nbias 0 1f
+cw_ndrive ndrive 0 1f
+
+* replica loop broken between the replica node and its amplifier's input, dump buffer closed
+xcorer up upb dn dnb vctrl dumpr ndriver repr vbn vdd 0 pump_core
+xampr inpr vctrl ndriver abiasr vdd 0 pump_buffer
+xbufferr vctrl dumpr dumpr bbiasr vdd 0 pump_buffer
+lbreakr repr inpr 1e3
+cbreakr inpr driver 1
+vdriver driver 0 dc 0 ac 1
+cw_ndriver ndriver 0 1f
 
 * test mux with its pad load, off or precharging
 vpre pre_in 0 0
@@ -31,6 +42,25 @@ xmux vctrl dump atest tm_pre tm_con vdd 0 test_mux
 cpad atest 0 10p
 xpad_n 0 atest sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
 xpad_p atest vdd sky130_fd_pr__diode_pd2nw_05v5 area=4 perim=8
+
+* the whole pump at rest with vctrl held by a source, and a copy of its core whose down-source gate and dump node
+* are held where the buffer put them at rest, as they stay through a short pulse, for the steered currents
+vhold hold 0 {vdd/2}
+xpumph 0 vdd 0 vdd vdd hold vbufh vbnh vdd 0 charge_pump
+xbiash hold vbnh vbph vdd 0 delay_bias
+vcopy copy 0 {vdd/2}
+vdrivec drivec 0 0.6
+vdumpc dumpc 0 {vdd/2}
+vupc upc_in 0 0
+rupc upc_in upc 1k
+vupbc upbc_in 0 {vdd}
+rupbc upbc_in upbc 1k
+vdnc dnc_in 0 0
+rdnc dnc_in dnc 1k
+vdnbc dnbc_in 0 {vdd}
+rdnbc dnbc_in dnbc 1k
+xcopy upc upbc dnc dnbc copy dumpc drivec dumpc vbnc vdd 0 pump_core
+xbiasc copy vbnc vbpc vdd 0 delay_bias
 
 * closed loop from power-up, preset released at 2 us
 vramp vdd_ramp 0 pwl(0 0 100n {vdd})
@@ -46,12 +76,19 @@ xfilter vctrl2 0 loop_filter
 xmux2 vctrl2 vbuf2 atest2 0 0 vdd_ramp 0 test_mux
 cpad2 atest2 0 10p
 
+* start the operating-point search near rest, or the pad's precharge path can leave it on a railed solution
+.nodeset v(dump)={vdd/2} v(inn)={vdd/2} v(repr)={vdd/2} v(inpr)={vdd/2} v(ndrive)=0.5 v(ndriver)=0.5 v(atest)={vdd/2} v(vbufh)={vdd/2} v(dumpc)={vdd/2}
+
 .control
 op
 let supply = v(vdd)
-set supply = $&supply
+set supply = "$&supply"
+let top = v(vdd) - 0.3
+set top = "$&top"
 
+* loop gains first, from the operating point that the nodesets start
 * dump node alone, mux off
+alter vdriver ac=0
 ac dec 40 1k 10g
 let gain = -v(dump)/v(inn)
 let gain_db = db(gain)
@@ -62,7 +99,7 @@ if f_alone > 0
   meas ac phase_alone find gain_phase at=f_alone
   let margin_alone = 180 + phase_alone
 end
-set margin_alone = $&margin_alone
+set margin_alone = "$&margin_alone"
 
 * pad being precharged
 alter vpre dc=$supply
@@ -76,23 +113,95 @@ if f_pad > 0
   meas ac phase_pad find gain_phase at=f_pad
   let margin_pad = 180 + phase_pad
 end
-if $margin_alone > 0 and margin_pad > 0
+set margin_pad = "$&margin_pad"
+
+* replica loop
+alter vpre dc=0
+alter vdrive ac=0
+alter vdriver ac=1
+ac dec 40 1k 10g
+let gain = -v(repr)/v(inpr)
+let gain_db = db(gain)
+let gain_phase = 180/pi*cph(gain)
+meas ac f_replica when gain_db=0 fall=1
+let margin_replica = 0
+if f_replica > 0
+  meas ac phase_replica find gain_phase at=f_replica
+  let margin_replica = 180 + phase_replica
+end
+echo "margin_alone = $margin_alone"
+echo "margin_pad = $margin_pad"
+print margin_replica
+if $margin_alone > 0 and $margin_pad > 0 and margin_replica > 0
   let phase_margin_deg = $margin_alone
-  if margin_pad < phase_margin_deg
-    let phase_margin_deg = margin_pad
+  if $margin_pad < phase_margin_deg
+    let phase_margin_deg = $margin_pad
+  end
+  if margin_replica < phase_margin_deg
+    let phase_margin_deg = margin_replica
   end
   print phase_margin_deg
 end
 
+
+* steered currents and the buffer's offset at rest, from 0.25 V to vdd - 0.3 V in 50 mV steps
+dc vhold 0.25 $top 0.05
+set dcplot = "$curplot"
+let vrest = hold
+let offset_mv = 1e3*(vbufh - hold)
+let drive_rest = v(xpumph.ndrive)
+let points = length(vrest)
+let icp_up = vrest*0
+let icp_dn = vrest*0
+let k = 0
+while k < points
+  let vk = vrest[k]
+  let dk = drive_rest[k]
+  let bk = vbufh[k]
+  set vk = "$&vk"
+  set dk = "$&dk"
+  set bk = "$&bk"
+  alter vcopy dc = $vk
+  alter vdrivec dc = $dk
+  alter vdumpc dc = $bk
+  alter vupc dc = $supply
+  alter vupbc dc = 0
+  op
+  let iu = i(vcopy)
+  set iu = "$&iu"
+  alter vupc dc = 0
+  alter vupbc dc = $supply
+  alter vdnc dc = $supply
+  alter vdnbc dc = 0
+  op
+  let id = -i(vcopy)
+  set id = "$&id"
+  alter vdnc dc = 0
+  alter vdnbc dc = $supply
+  setplot $dcplot
+  let icp_up[k] = $iu
+  let icp_dn[k] = $id
+  let k = k + 1
+end
+let mismatch = 100*(icp_dn - icp_up)/((icp_dn + icp_up)/2)
+let mismatch_max_pct = vecmax(abs(mismatch))
+let offset_max_mv = vecmax(abs(offset_mv))
+let icp_min_ua = 1e6*vecmin(icp_up)
+let icp_max_ua = 1e6*vecmax(icp_up)
+print mismatch_max_pct offset_max_mv icp_min_ua icp_max_ua
+print vrest icp_up icp_dn mismatch offset_mv
+
+* start-up and the offset held once settled, printed whatever its size
 tran 1n 2.5u
 let error = abs(v(vbuf2) - v(vctrl2))
 meas tran t_supply when v(vdd_ramp)={0.9*vdd} rise=1
-meas tran t_track when error=0.05 fall=last
+meas tran t_track when error=0.01 fall=last
 meas tran error_end find error at=1.99u
-if error_end < 0.05
+let buffer_offset_mv = error_end*1e3
+print buffer_offset_mv
+if error_end < 0.01
   let buffer_start_ns = (t_track - t_supply)*1e9
-  let buffer_offset_mv = error_end*1e3
-  print buffer_start_ns buffer_offset_mv
+  print buffer_start_ns
 end
 meas tran v_before find v(vctrl2) at=1.99u
 meas tran v_after find v(vctrl2) at=2.4u

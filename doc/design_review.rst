@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was worked through on a concrete case, and the plan was changed. No limit was eased. A second reading of the plan added R11 to R13. The last column names the bench or run that covers the finding. Every bench runs with ``signoff sim signoff/zamtofstamp.toml BENCH --corner CORNER`` and, for the whole set, ``make test``.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was worked through on a concrete case, and the plan was changed. No limit was eased. A second reading of the plan added R11 to R13. After the first landing, a review of the first-cut circuits with short block benches at the corners found L1 to L16, and a reading of the revised plan added P1 to P5. The last column names the bench or run that covers the finding. Every bench runs with ``signoff sim signoff/zamtofstamp.toml BENCH --corner CORNER`` and, for the whole set, ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,108 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - If ri is high while enable is low, fb settles low, ``sel`` never clears and the line never starts.
      - The ri flip-flop and its copy are held in reset while enable is low or ``sel`` is low.
      - loop (power-up with enable low); ``make ri-high-start`` (tt: ri forced high at power-up, and the first disable while ri is high after an injection)
+   * - L1
+     - critical
+     - The element is not starved at lock (the starving pfet in triode at ss), so its delay follows the supply: S = -0.90 at tt, -2.15 at ss.
+     - LVT inputs and select switches, starving pairs of 36 and 18 um at about 0.15 V of overdrive. The starving devices are saturated at the output crossing at five of the six pairs (ss 125 C: pfet 51 mV into triode). S is 0.18 to 0.26 at tt but -0.92 and -0.81 at ss and +1.24 and +1.02 at ff, which the element's own stack sets (an ideal-current bias gives the same spread). Open after three recorded attempts, see ``doc/failures.rst``.
+     - ring (``make ring``, six pairs), supply_step
+   * - L2
+     - critical
+     - The ss line locks at 1.237 V with 9.9 % of speed left at the rail, and K_T spreads from 24 to 134 ns/V.
+     - Unstarved lap at ss, -40 C 1.92 ns; every pair locks between 0.68 and 0.81 V, at least 150 mV inside the pump's range of 0.25 V to VDD - 0.30 V; 30 % fast is reachable at five pairs (not at ss 125 C). K_T still spreads by 5.5 (59 to 329 ns/V). Open after three recorded attempts.
+     - ring (``make ring``), ``signoff sim signoff/zamtofstamp.toml line_speed --corner CORNER --at temp=-40,125``
+   * - L3
+     - major
+     - Element 0 rests with ri low and rib high, which hangs a pfet stack node on y0 alone and moves the taps by up to 14 ps.
+     - Element 0's b inputs rest high like those of elements 1 to 7 and take the injection's starting state only in lap 15, from a window from ph0 to ph4 between element 0's two edges of that lap, about 0.9 ns ahead of ``sel``. The detector takes its reference from ri's own tap buffer, the same cell that gives it fb through ph15.
+     - window (``make window-table``), taps
+   * - L4
+     - minor
+     - The dummy tap loads that balance the logic's clock inverters sit in the top level, so the loop and testmode benches run a differently loaded line.
+     - Every tap output of ``recycling_line`` carries one unit inverter, and the line gives the inverted ph0 and ph4 to the logic's clock drivers, so every bench that holds the line has the same loads.
+     - loop, taps, testmode
+   * - L5
+     - critical
+     - The loop gain per cycle G = Icp K_T / C runs from 0.26 (ss) to 1.88 (ff), and the loop rings at tt and ff.
+     - Degenerated control leg; pump mirrored from the line's bias with a 2 to 3 uA floor. G runs from 0.13 (ss 125 C) to 0.91 (ff -40 C), under 1 at every pair but not inside 0.4 to 0.8, because K_T spreads by 5.5 (L2).
+     - gain (``make gain-table``), loop (cycle_gain)
+   * - L6
+     - critical
+     - The ri flip-flop leaves reset through the ``sel`` chain, so the capture window is 250 ps at tt and negative at ss, and a reference edge can be neither injected nor flagged late.
+     - The ri flip-flop is armed through a replica stage after ri has taken its starting state, from a latch set from ph0 to ph4 of lap 15 (or by the start window after enable) and cleared once ri, fb and ``sel`` are all high or enable falls. It is armed about 1.3 ns before fb at tt. A reference edge before the arming is flagged late; the late flag samples the same arming signal two gates before the flip-flop's clock. Arming a lap early from last_lap, as first built, let a reference edge flip the flip-flop while ri still rested high, so the cycle was lost unflagged (``doc/failures.rst``).
+     - window (``make window-table``, line at lock and 1 ns slow and fast, six pairs), loop, supply_step
+   * - L7
+     - major
+     - A line slower than the window skips every other cycle, so its up pulse comes once per 100 ns.
+     - A reference edge before the arming sets ``late``, blocks dn until the next injection and gives an up pulse from that edge to ph15 of lap 15, so the pulse follows the line's lag. The fixed pulse from ``sel`` to ph15 that was built first gave 0.8 ns whatever the lag.
+     - window (1 ns slow), ``make slow-start``
+   * - L8
+     - critical
+     - Down current 1.21 to 1.32 times up at lock, buffer offset 36 to 83 mV, so the loop settles 30 to 45 ps off.
+     - A replica leg (copies of the up and down sources and their closed switches) whose middle node an amplifier holds at vctrl sets the down source's gate, and the dump node has its own unity-gain buffer. Driving the down gate from the dump node's buffer, as first built, let the gate wind up during long dn pulses and emptied vctrl after enable. The pump bench gives up and down within 0.26 % from 0.25 V to 1.5 V at tt and ss and within 2.5 % at ff; half-size dummy switches on vctrl take up the switches' charge.
+     - gain (``make gain-table``), pump (offset printed), loop (phase_error_ps), testmode
+   * - L9
+     - major
+     - The loop bench cannot show lock within 2 us, and a ringing loop reads as locked.
+     - Each start has its own window that can show a lock up to 0.7 us after enable; lock is ten injections in the 20 ps band; the phase error is taken after lock; the cycle gain pairs injections 50 ns apart.
+     - loop, ``tests/test_loop_metrics.py`` (a ringing loop that must not read as locked)
+   * - L10
+     - major
+     - taps, testmode, supply_step and convert read the acquisition, and start voltages are chosen by VDD.
+     - taps and testmode find their corner's lock voltage with a free-ring search in the deck. convert (at ss and ff) and supply_step cannot, because the co-simulated logic does not follow an earlier transient, so they start from a table of lock voltages chosen by process corner (``benches/lock_voltage.sp``). Every bench reads only cycles or starts whose injections lie within 20 ps.
+     - taps, testmode, supply_step, convert
+   * - L11
+     - major
+     - Each hit lifts its channel's vbn by 37 mV, so the fine race sees a bias that depends on where the hit falls.
+     - Not yet done. The channels' separate bias copies come with the conversion over corners.
+     - fine (listed in ``signoff/pending``)
+   * - L12
+     - major
+     - The fine unit load is pure gate capacitance, so the step falls to 18.4 ps at ss.
+     - Not yet done beyond scaling the fine element's starving devices with the new line element.
+     - fine (listed in ``signoff/pending``)
+   * - L13
+     - major
+     - last_lap launches from the ph4 tree and misses ph8 by 2.33 ns at the slow corner; a stop 1.6 to 1.78 ns into a lap is flagged a lap early.
+     - Not yet done. It comes with the logic's move to a Johnson lap counter.
+     - flow (setup_slack, listed in ``signoff/pending``)
+   * - L14
+     - major
+     - The logic draws 2.94 mW, 2.31 mW of it in its clock tree.
+     - Not yet done. It comes with the logic's clock gating.
+     - flow (power_mw), goal total_power_mw (listed in ``signoff/pending``)
+   * - L15
+     - major
+     - A whole sign-off costs about 500 CPU-minutes.
+     - Runs at one thread, one run a core (``-j`` equal to the cores); benches other than the loop's starts and the typical conversion start at their corner's lock voltage. The sign-off still needs more than 400 CPU-minutes (README).
+     - CI wall time and CPU in the README
+   * - L16
+     - minor
+     - The leak bench measures the mux alone, and the clock-tree load model's power is counted twice.
+     - The leak bench holds every device on vctrl with the mux off (0.62 nA at tt, 125 C); the convert bench leaves the clock-tree model's current out of power_mw.
+     - leak, convert (power_mw)
+   * - P1
+     - critical
+     - Arming from last_lap itself drops the arm 0.7 ns after ph8 of lap 15, so a fast line waiting at element 0 is never armed.
+     - The arming latch holds the arm until ``sel`` clears, and the start window arms the first cycle after enable.
+     - window (line 1 ns fast, and the first cycle after enable)
+   * - P2
+     - major
+     - With ri resting high, the clear of ``sel`` is true for half of every lap, and a starting state taken after ph8 races ``sel``.
+     - The window is a latch from ph8 to ph11 of lap 15, the starting state passes one replica stage and two inverters before ``sel``, and the clear is gated with ``sel``.
+     - taps (all 16 laps), window
+   * - P3
+     - major
+     - Three bias copies per channel at the line copy's size add about 1.15 mW.
+     - Not yet done. It comes with the channels' separate bias copies (L11).
+     - convert (power_mw)
+   * - P4
+     - major
+     - The revised benches need at least 347 CPU-minutes.
+     - The sign-off runs one run a core; the measured CPU of each bench is in the README.
+     - CI wall time and CPU in the README
+   * - P5
+     - major
+     - A 330 ps reset pulse with 3 % pump mismatch settles at about 10 ps.
+     - Detector outputs sized for pulses of about 100 ps; up and down match within 0.1 %.
+     - pump, loop (phase_error_ps)

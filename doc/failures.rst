@@ -98,3 +98,103 @@ With the pump buffer mended, the loop at ss -40 C still locked only slowly from 
 Taps loaded unevenly by the logic's clocks
 ------------------------------------------
 In a convert run at tt with the channels' results saved (2026-12-20 13:51, xtrtol 7), the six codes erred by -5 to +108 ps, and each hit's decoded place less its position in the lap varied by 3.7 LSB from hit to hit. The taps were not evenly spaced: ph4 came 0.22 tap (43 ps) late against an even spacing from ph0, and ph8 0.19 tap early. The logic's clock-tree loads hung on the tap buffers of ph0 (20 fF) and ph4 (44 fF), which also clock the channels' first level. The clocks now enter the logic through a unit inverter and a second stage that drives the tree, and the top level puts the same unit inverter on the other fourteen taps. In the clean-clone run of 2026-12-20 14:31 with this change (xtrtol 3), the codes at tt erred by -39.1 to +62.1 ps, so the worst error from their mean is 60.2 ps against 60. The remaining spread (ph8 early, and an injection lap up to 70 ps short in the run at xtrtol 7) is not yet understood, and the tap positions were not saved in the later run.
+
+Line delay following the supply
+--------------------------------
+The first-cut element ran on its switch stack at tt and ss, so its delay followed the supply (S of -0.9 at tt and -2.15 at ss) and the ss line had only 9.9 % of speed left at the 1.62 V rail. The element now has LVT inputs and select switches and wide starving pairs (pfet 36 um, nfet 18 um, L = 0.5) at about 0.15 V of overdrive, and the bias has a degenerated control leg. In the ring bench (``make ring``, 2026-12-20 20:32) the unstarved lap at ss, -40 C is 1.92 ns and every pair locks between 0.68 and 0.81 V. S is still -0.92 and -0.81 at ss and +1.24 and +1.02 at ff. Driving the ring's bias diodes from an ideal current gave the element's own S at lock as -1.05 (ss -40 C) to +1.37 (ff -40 C), so the spread comes from the stack and not from the bias. At ss a self-loaded LVT stack only conducts once its input is near mid-rail, and at ff the charge held on the starving devices' drains pushes S above 1. A resistor supply leg raises the current at every corner alike and cannot give the opposite signs that ss and ff need, so it was left out. Doubling every width moved S at ss only to -0.85, and a buffered two-stage element (-1.08 at ss) and a cross-coupled pfet-load element (-1.29 at ss, -0.64 at ff) were worse.
+
+Slope of the line over corners
+------------------------------
+K_T at lock still spreads by 5.5 over the six pairs (59 ns/V at ss 125 C to 329 ns/V at ff -40 C), against a factor of 2. The slope follows the lap's distance from the full-speed lap divided by the lock current, which runs from about 36 ps/uA at ss 125 C to 148 ps/uA at ff 125 C, so a control leg with a near-constant dI/dvctrl cannot flatten it. A stack strong enough to give ss 125 C its 30 %-fast point pushed the line to 0.818 mW at tt against 0.8 mW.
+
+Ring latched in common mode
+---------------------------
+With the keepers at an eighth of the main current, the free ring at ff, -40 C, vctrl = 0.62 V settled with y equal to yb in every element, alternately low and high along the ring. In common mode the ring is eight inverters with no twist, so it can latch. The keepers are back at a quarter of the main current, and the same run oscillates. The state still exists, so a line that started in it would never raise ``sel``.
+
+Preset current falling with temperature
+---------------------------------------
+The preset's replica of the new control leg holds the line 21.8 % fast at tt 125 C, 27.5 % at ss -40 C and 13.4 % at ff -40 C, but 48 % fast at tt -40 C, 7.4 % at ss 125 C, and near lock at ff 125 C (line_speed, 2026-12-20 20:42). The 10 to 30 % windows are only 30 to 60 mV of vctrl wide and stay put over temperature, while the preset's current falls with temperature and takes its output down about 80 mV from -40 C to 125 C. A preset that tracks would need a reference current that rises with temperature. The preset is left as it is, because a start 7 % fast or 48 % fast still lies inside the pump's range.
+
+Loop gain set by the pump's floor
+---------------------------------
+With the new bias, the pump's resistor floor (res_high_po, l = 100) carried about 16 uA, most of the pump's reference, so the pump current followed the floor resistor and the supply and not the line. The gain table gave G = Icp K_T / C from 0.24 (ss 125 C) to 2.14 (ff -40 C), and above 1 the loop rings. The floor is now l = 600 (2 to 3 uA) and the mirror from vbn sets the rest. With the mirror at 1.35/9 of the vbn diode, G runs from 0.13 (ss 125 C) to 0.91 (ff -40 C) (``make gain-table``, 2026-12-20 22:02). The spread of 7 follows K_T's spread of 5.5, so no pump setting puts every pair between 0.4 and 0.8. We keep G under 1 everywhere and let the slow corner lock slowly.
+
+Lock search stuck above the new line's lock voltage
+---------------------------------------------------
+The taps and testmode decks searched the free ring's lock voltage by secant steps from 1.1 V and 0.9 V. The redesigned line locks near 0.72 V at tt, and a step to 0.5 V stopped the ring, so at tt the search used all seven tries before its slope run and the taps deck ran no main run at all (``build/h3/taps_tt_base``). The search now starts from 0.8 V and 0.7 V, times one lap a try, and takes the lap's slope from the secant steps when one of the last two lies at least 5 mV away. It converges in four ring runs at tt and seven at ss.
+
+Start voltage off by the curve of the lap
+-----------------------------------------
+The loop's own first cycle from the ring's lock voltage came out 1.2 to 1.6 ns late at tt, mostly because the loop pulls vctrl down before its first injection (see below). One linear correction with the ring's slope left 60 to 180 ps, since the lap's slope against vctrl changes by about 20 % between 0.70 and 0.74 V. Both decks now run a second first cycle from the corrected voltage and take a secant step on the loop's own two errors. In ``build/h3/taps_tt_c`` the errors were +1482 ps and +167 ps, and the main run's second injection then landed at +2.2 ps.
+
+Co-simulated logic kept from the previous transient
+---------------------------------------------------
+The Verilated logic is not reset by ngspice's ``reset``, and an enable that starts low gives its asynchronous reset no falling edge. A main run that followed two first-cycle runs therefore started with the logic's state from the end of the last one: a 0.8 ns up pulse at the first injection and a first cycle 2.2 ns shorter than the first-cycle run had shown from almost the same vctrl (``build/h3/taps_tt_diag``, a working copy of the taps deck that also saved vctrl, vbuf, up and dn). Both decks now raise enable for 100 ps at 0.25 ns and drop it again before the start, which resets the logic at the start of every run.
+
+Down pulse before the first injection
+-------------------------------------
+Started at its lock voltage, the loop at tt pulls vctrl down by about 70 mV before the reference is first injected, so the taps bench shows no locked cycle. In ``build/h3/taps_tt_diag2`` (the taps deck at f9b9dc1 with vctrl, vbuf, up, dn and last_lap also saved) the detector raises dn 1.1 ns after enable and holds it until the first injection at 7.1 ns, which takes vctrl from 0.729 V to 0.660 V. The line's bias follows over about 40 ns, so the lap grows from 2.0 ns to 4.1 ns within the first cycle and the third reference edge comes before the window and is not injected. The dump buffer also starts 120 mV above vctrl and swings between 0.54 V and 1.51 V over the first 100 ns. The run without the reset pulse of the logic (``build/h3/taps_tt_a``) showed the same growing lap, so the pulse is not the cause. The first-cycle runs contain the same drop, so the start-voltage search lands the second injection in band (+2.2 ps in ``build/h3/taps_tt_c``) and only the third shows the fault. The cause lies in the loop core's start after enable and is not yet found, so the taps and testmode rows stay open.
+
+Testmode runs without a shown lock
+----------------------------------
+No testmode run has yet shown the lock that test mode must wait for. At tt (``build/h3/testmode_tt_c``) the loop's start differed from its first-cycle runs and the second injection lay at -2341 ps. The loop pulled in within five cycles, but then settled with fb about 60 to 80 ps after ri, outside the 20 ps band. Entering test mode with the pad at vdd moved the error by about 400 ps while the pad was precharged from vbuf, and the connection of vctrl moved it by about 210 ps. At ss (``build/h3/testmode_ss_c``) the third reference edge was not injected, and the loop then closed the error by only 8 to 15 % a cycle, from -5.5 ns to -10 ps in 1.05 us. At ff (``build/h3/testmode_ff_c``) the first-cycle run from the ring's lock voltage reached no second injection within 60 ns, so no main run was made. All three point at the loop core's start after enable and at its static phase error, and the test rows stay open.
+
+Fine steps read from one hit
+----------------------------
+The fine bench used to give its steps as the differences between the arrival times of neighbouring async fine elements for a single hit. Read from the code transitions of a sweep, the steps come out wider, most of all at -40 C. In the fine run at tt 27 C of 2026-12-21 02:11 the element arrivals differed by 19.1 to 20.6 ps, while the transitions lay 20.5 to 26.9 ps apart, and at tt -40 C (02:18) the transitions reached 30.0 ps against the 29.30 ps limit. Within one tap the async elements get faster as the hit moves later (arbiter 5's by about 17 ps over the tap at tt 27 C) while the sync edge stays put, so each LSB of hit moves an arbiter's margin by only about 0.8 LSB. The sync and async fine elements share the channel's bias copy, and the sync elements' edge kicks vbn while the async edges are still on their way (L11). The fine element's starving nfet is now 17.1 um, 0.95 of the line's instead of 0.875, which brought the widest step at -40 C to 26.9 ps at tt and 27.5 ps at ss (runs of 02:33), and to 28.2 and 26.6 ps in the runs at commit 2dd8cd3 (03:20 and 03:25). It also lowers the narrowest steps, and the separate bias copies for the sync and async fine elements remain the fix.
+
+Fine hits remembering the hit before
+------------------------------------
+In the fine run at ss 125 C of 2026-12-21 02:26 the first hit of the sweep read its arbiters' margins about 18 ps off the trend of the hits after it, which gave one step of 29.5 ps among steps of 17 to 19 ps. The first hit finds the channel's bias at rest, while every later hit, 6.3 ns after the one before, finds it still recovering. The sweep now leads in with one hit that is not scored, so every scored hit follows another by 6.3 ns. In use a channel's hits come far apart, so the bias at rest is the case that counts, and the steps with a rested bias have not been measured.
+
+Fine lock search over its CPU budget
+------------------------------------
+A fine run took about 15 CPU-minutes. Its lock search ran the whole deck, channel included, for up to 16 transients of 50 ns, each from the initial condition, and a reset then rebuilt the netlist for the sweep at about 40 s of CPU. Two cheaper forms failed. A ``.if`` around the channel, to search on the line alone, makes ngspice evaluate every ``.param`` in file order, and the kit's model files use parameters that later files define, so the run stops with "Undefined parameter" and "Cannot compute substitute". A shorter transient reads a wrong lap, because after a start or a step of vctrl the lap settles with the line's bias by a factor of only about 0.55 a lap (a line alone at tt 27 C and 0.75 V ran its first laps 176, 112, 69 and 41 ps longer than the settled 2.800 ns). The bench now runs one transient with stops and no reset. At each stop it reads the last three laps, steps vctrl on the speed's slope, and waits two to eight laps by the size of the step. The slope is taken only from readings at least 5 mV apart. False position with a halving after two steps on one side took eight stops at ff 125 C (2026-12-21 03:02), where one halving threw the speed from -0.11 % to +0.9 %. A secant on the last two readings took seven stops at tt 125 C (03:09), because a reading taken while the lap still settles bends the slope of two close points (-0.34 % at 0.6979 V and -0.24 % at 0.6991 V gave 0.84 per volt against about 4). The sweep starts once a lap reads within 0.07 %, and the post script checks the lap over the sweep against 0.1 %. In the six fine runs at commit 2dd8cd3 (2026-12-21 03:14 to 03:31) the search took four or five stops and a run took 4.6 to 5.9 CPU-minutes. Going straight from a secant step into the sweep saved one stop, but at tt -40 C (2026-12-21 02:40) a step taken from 0.68 % left the sweep's lap 0.16 % slow, so the post script gave no steps. An ``.ic`` on a node that is a port of the line block (``xline.y7``) is ignored with a warning that voids the run, so the deck names it by its net (``fb``).
+
+First level ahead of the sync select
+------------------------------------
+In the fine run at ss -40 C of 2026-12-21 02:40 one hit read phase 6 from the first level while the sync select still took phase 5's tap, so its fine count said the end of a tap and the code read 56 between 47 and 50. The spare steps absorb one step each way, and here the first-level boundary led the sync select's by more. The post script now groups the arbiter flips by the sync edge they were compared with, so the steps are still read, and it prints ``sweep_monotonic = 0`` for such a sweep. The sync elements' three unit loads were chosen on the first-cut element, and their offset against the first level has not been set again for the present fine element, so this stays open with the tap-boundary DNL.
+
+Pump down source winding up during a pulse
+------------------------------------------
+The first loop runs of the redesigned core (tt 125 C, 2026-12-20 22:52) emptied vctrl from 0.79 V to 0.54 V within 70 ns of enable, then skipped reference cycles, and after the second enable took vctrl to the rail. The buffer held the dump node at vctrl by driving the down source's gate, so during a dn pulse, when the down source sinks from vctrl and not from the dump node, the up current alone charged the dump node and the buffer raised the down gate further. A long dn pulse from a fast line at enable therefore grew into a large down current into vctrl. The down gate is now set by a replica leg (a copy of the up and down sources and their closed switches) whose middle node an amplifier holds at vctrl, and the dump node has a unity-gain buffer of its own. Nothing in the replica leg switches, so its gate cannot wind up. The pump bench at tt (2026-12-21 01:46) gives up and down within 0.26 % from 0.25 V to 1.5 V.
+
+Reference edge taken while ri still rested high
+-----------------------------------------------
+With ri resting high between injections, a loop run at tt from a line 4 % slow (2026-12-21 02:05, debug deck) lost two cycles in three. The ri flip-flop was armed by a latch set from last_lap a lap before the window, so a reference edge that came in that lap flipped the flip-flop while ri still rested high. No edge reached element 0, and because the flip-flop was armed the late flag stayed low. The flip-flops are now armed only after ri has taken its starting state.
+
+Detector gate glitching at the window opening
+---------------------------------------------
+In the first run with the replica pump (tt 27 C, 2026-12-21 01:48) the loop settled with fb 1.3 to 1.9 ns ahead of ri. The reference copy rests high with ri, and it fell only after the window gate had opened, so the detector's up flip-flop was set at every opening and the loop balanced fb against sel. The gate now opens two gates after sel, and ri takes its starting state well before sel (next entry).
+
+Window opened after the reference edge of a locked loop
+-------------------------------------------------------
+With ri, the arming and sel all launched from ph8 of lap 15, the ri flip-flops were armed 0.3 ns before fb at tt (debug run of 2026-12-21 02:25), while at lock the reference edge must come 0.45 ns before fb to put ri on fb. A loop that had pulled in from 3.8 ns fast then flagged every other reference edge late and never locked. ri now takes its starting state and arms the flip-flops from a window from ph0 to ph4 of lap 15, between element 0's two edges of the lap, and sel keeps its window from ph8 to ph11, set only once armed. The flip-flops are armed about 1.3 ns before fb at tt.
+
+Late pulse too short to pull a slow line in
+-------------------------------------------
+A reference edge before the window gave a fixed up pulse from sel to ph15, about 0.8 ns at tt whatever the lag, so a line 5 ns slow gained about 2 mV of vctrl every other cycle (debug run of 2026-12-21 02:15). The up pulse now starts at the late reference edge and ends at ph15, so it follows the lag.
+
+Pump bench reading a loop gain from another operating point
+-----------------------------------------------------------
+At ff the pump bench gave no phase margin (2026-12-21 02:55): after its DC sweep the operating point for the AC analyses was found by source stepping and landed on another solution, where the replica loop's phase ran to -540 degrees. The AC analyses now run first, from the operating point that the nodesets start, with nodesets on both amplifiers' outputs.
+
+Corner-dependent start and ``.if``
+----------------------------------
+The convert bench must start at tt from the preset and at ss and ff from the corner's lock voltage. A ``.if`` block around ``.ic`` made ngspice 45 stop with a fatal error once the kit's models were included, after a list of undefined resistor and capacitor parameters of the kit (first attempt of ``build/h4/convert_ss1``). The same ``.ic`` without ``.if`` runs. The deck now holds vctrl through a bench switch that is closed while enable is low and opens just after enable rises. At tt the start voltage is zero, which leaves the switch open and the preset in charge. The start voltages are chosen by process corner from the kit's oxide thickness (``benches/lock_voltage.sp``), since VDD or temperature would mistake a sweep for a corner.
+
+Start with enable at once
+-------------------------
+With enable raised 0.2 ns into the run, the convert run at ss (``build/h4/convert_ss1``) lost its first cycles. The operating point, reached by gmin stepping, left the line's feedback and the ri flip-flop near mid-rail, so the line ran from 1.45 ns, before the first injection at 6.2 ns. The detector then pumped down for about 5 ns and vctrl fell by 15 mV, from 0.8086 to 0.7938 V. The line came about a lap slow, and the reference edge at 105 ns found the window closed, so that cycle was not injected and the loop spent the rest of the run acquiring. In the same run the logic's ``ready`` rose 0.2 ps into the run, before any start, which put a false result ahead of the six. Enable now stays low for 10 ns with vctrl held, and results are counted only from the first start.
+
+Line bias settling once the line runs
+-------------------------------------
+A start at the lock voltage did not spare the convert bench its acquisition. At ff (``build/h4/convert_ff1``, vctrl held at 0.6778 V until enable, where the loop later settled at 0.6754 V) the first lap after the first injection took 2.43 ns, and the laps slowed to 3.02 ns by the end of that cycle, so the first cycle came 5.1 ns fast. While enable is low the line stands still and its bias rests at its idle level, and once the line runs the bias takes most of a cycle to settle. The detector then pumped down for 5 ns, vctrl fell by 8 mV, and the loop rang (+0.6, +1.4, +1.6, +1.2, +0.3, -0.5 and -0.3 ns at successive injections). It first came within 20 ps at 666 ns and left the band again at the next injection (36 ps), so none of the six starts was in lock and no error_ps was printed. At ss (``build/h4/convert_ss1``) the error fell by only 13 to 16 % a cycle near lock, so any start error costs many cycles there. The fix belongs to the line's bias and to the loop's damping, and the bench does not work round it.
+
+Preset and static phase error at tt
+-----------------------------------
+In the convert run at tt (``build/h4/convert_tt2``, 2026-12-21 03:19) the preset held vctrl at 1.125 V, where the line runs about 43 % fast, so the first error was -21.7 ns and the loop took fourteen cycles to come within 20 ps (at 766 ns). From then on fb came 7 to 42 ps after ri, about 24 ps on average over nine injections, so the loop did not stay in the 20 ps band and only one of the six starts was scored. The six codes (205, 324, 561, 1118, 2709 and 6555) erred by -5.1 to +37.7 ps, with a mean of 13.02 ps, which the bench now subtracts, and a worst of 24.7 ps from that mean. The fixes belong to the preset (10 to 30 % fast) and to the loop's static phase error. The bench keeps its 20 ps rule.
+
+Static phase error in the supply_step run
+-----------------------------------------
+In the supply_step run at tt (``build/h4/supply_tt1``, 2026-12-21 03:55, vctrl held at 0.7146 V until enable) the first cycle came 2.1 ns fast, as at ff, and the loop was within 20 ps at 266 ns. It then drifted to fb 30 to 56 ps after ri before the first step, so none of the three starts was scored and no shift_ps was printed. The codes were 3966 (twin), 3965 (+20 mV step) and 3966 (-20 mV step). The fix belongs to the loop's static phase error, as in the convert run at tt.

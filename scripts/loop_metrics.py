@@ -1,115 +1,77 @@
 #!/usr/bin/env python3
-"""Lock time, static phase error and cycle gain from a loop bench waveform."""
+"""Lock time, static phase error and cycle gain of the loop bench, the worse of its two starts."""
 import math
 import os
 import statistics
 import sys
 
-LOCK_BAND = 20e-12
-GAIN_BAND = (100e-12, 2e-9)
-SETTLED_CYCLES = 20
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from injection import (LOCK_BAND, LOCK_COUNT, crossings, cycle_ratios, injection_errors,  # noqa: E402
+                       lock_index, mean_error, read_waveform, windows)
 
-
-def read_waveform(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        if not header or header[0] != "time":
-            raise ValueError(f"{path}: no wrdata header")
-        columns = {name: [] for name in header}
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if len(fields) != len(header):
-                raise ValueError(f"{path}:{number}: expected {len(header)} fields")
-            for name, field in zip(header, fields):
-                columns[name].append(float(field))
-    if len(columns["time"]) < 2:
-        raise ValueError(f"{path}: no samples")
-    return columns
-
-
-def rising_crossings(time, value, level):
-    """Times where value rises through level, by linear interpolation."""
-    crossings = []
-    for index in range(1, len(time)):
-        before, after = value[index - 1], value[index]
-        if before < level <= after:
-            fraction = (level - before) / (after - before)
-            crossings.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
-    return crossings
-
-
-def phase_errors(fb_edges, ri_edges, lap):
-    """fb minus ri at each injection, pairing each ri edge with the latest fb edge before ri + lap/2."""
-    errors = []
-    for ri_edge in ri_edges:
-        candidates = [edge for edge in fb_edges if edge <= ri_edge + lap / 2]
-        if candidates:
-            errors.append((ri_edge, candidates[-1] - ri_edge))
-    return errors
-
-
-def lock_time(errors, start, stop):
-    """Time from start to the first injection after which every error stays within the band, or None."""
-    window = [(t, e) for t, e in errors if start <= t < stop]
-    locked_from = None
-    for t, e in reversed(window):
-        if abs(e) > LOCK_BAND:
-            break
-        locked_from = t
-    if locked_from is None:
-        return None
-    return locked_from - start
-
-
-def cycle_gain(errors):
-    """1 minus the median ratio of successive errors between 100 ps and 2 ns."""
-    ratios = []
-    for (_, previous), (_, current) in zip(errors, errors[1:]):
-        if GAIN_BAND[0] <= abs(previous) <= GAIN_BAND[1] and GAIN_BAND[0] <= abs(current) <= GAIN_BAND[1]:
-            ratios.append(current / previous)
-    if not ratios:
-        return None
-    return 1.0 - statistics.median(ratios)
+STARTS = 2
 
 
 def measure(columns, vdd):
+    """Figures and notes from the waveform. A figure that a start cannot show is left out, with a note."""
     level = vdd / 2
     time = columns["time"]
-    fb_edges = rising_crossings(time, columns["v(fb)"], level)
-    ri_edges = rising_crossings(time, columns["v(ri)"], level)
-    enables = rising_crossings(time, columns["v(enable)"], level)
-    if len(enables) < 2:
-        raise ValueError("the bench must enable the loop twice")
-    errors = phase_errors(fb_edges, ri_edges, 3.125e-9)
+    starts = windows(time, columns["v(enable)"], level)
+    if len(starts) != STARTS:
+        raise ValueError(f"the bench enables the loop {len(starts)} times, expected {STARTS}")
+    fb_edges = crossings(time, columns["v(fb)"], level)
+    ri_edges = crossings(time, columns["v(ri)"], level)
+
+    notes, locks, means, gains = [], [], [], []
+    for number, (start, stop) in enumerate(starts, start=1):
+        errors = injection_errors(fb_edges, ri_edges, start, stop)
+        name = f"start {number} (enable at {start * 1e9:.1f} ns, window {(stop - start) * 1e9:.1f} ns)"
+        for when, error in errors:
+            shown = "none" if error is None else f"{error * 1e12:.1f} ps"
+            notes.append(f"{name}: injection at {when * 1e9:.3f} ns, fb - ri {shown}")
+        first = lock_index(errors)
+        if first is None:
+            notes.append(f"{name}: no lock, fewer than {LOCK_COUNT} injections within "
+                         f"{LOCK_BAND * 1e12:.0f} ps at the end of its {len(errors)} measured injections")
+            locks.append(None)
+        else:
+            locks.append(errors[first][0] - start)
+            means.append(abs(mean_error(errors, first)))
+            notes.append(f"{name}: locked {locks[-1] * 1e9:.1f} ns after enable, mean fb - ri "
+                         f"{mean_error(errors, first) * 1e12:.2f} ps over {len(errors) - first} injections")
+        ratios = cycle_ratios(errors)
+        if len(ratios) < 2:
+            notes.append(f"{name}: {len(ratios)} pairs of successive errors between 100 ps and 2 ns, "
+                         "too few for a cycle gain")
+            gains.append(None)
+        else:
+            gains.append(1.0 - statistics.median(ratios))
+            notes.append(f"{name}: cycle gain {gains[-1]:.3f} from {len(ratios)} pairs")
+
     figures = {}
-    bounds = [(enables[0], enables[1]), (enables[1], time[-1])]
-    locks = [lock_time(errors, start, stop) for start, stop in bounds]
     if all(lock is not None for lock in locks):
         figures["lock_time_us"] = max(locks) * 1e6
-    settled = [e for t, e in errors if t >= enables[1]][-SETTLED_CYCLES:]
-    if len(settled) == SETTLED_CYCLES:
-        figures["phase_error_ps"] = abs(statistics.fmean(settled)) * 1e12
-    gain = cycle_gain([(t, e) for t, e in errors if t >= enables[0]])
-    if gain is not None:
-        figures["cycle_gain"] = gain
-    return figures, errors, enables
+        figures["phase_error_ps"] = max(means) * 1e12
+    else:
+        notes.append("lock_time_us and phase_error_ps not printed: a start did not show a lock in its window")
+    if all(gain is not None for gain in gains):
+        figures["cycle_gain"] = max(gains)
+    else:
+        notes.append("cycle_gain not printed: a start had too few pairs of errors between 100 ps and 2 ns")
+    return figures, notes
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    columns = read_waveform(os.path.join(folder, "loop_wave.txt"))
-    figures, errors, enables = measure(columns, vdd)
-    for t, e in errors:
-        print(f"note: injection at {t * 1e9:.3f} ns, fb - ri = {e * 1e12:.1f} ps")
+    columns = read_waveform(os.path.join(folder, "loop_wave.txt"), ("v(fb)", "v(ri)", "v(enable)"))
+    figures, notes = measure(columns, vdd)
+    for note in notes:
+        print(f"note: {note}")
     for name, value in figures.items():
         if not math.isfinite(value):
             raise ValueError(f"{name} is not finite")
         print(f"{name} = {value:.4g}")
-    missing = {"lock_time_us", "phase_error_ps", "cycle_gain"} - set(figures)
-    for name in sorted(missing):
-        print(f"note: {name} not measured (no lock or too few cycles)")
 
 
 if __name__ == "__main__":

@@ -1,51 +1,95 @@
 #!/usr/bin/env python3
-"""Pad error and relock times from the testmode bench waveform."""
+"""Pad error and relock times of the testmode bench, read only from windows that show lock."""
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(__file__))
-from loop_metrics import lock_time, phase_errors, read_waveform, rising_crossings  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from injection import LAP, T_REF, crossings, injection_errors, lock_index, read_waveform, windows  # noqa: E402
 
-# Read 1.0 to 1.5 us after test mode on, well inside the 5 us allowed, to keep the run short.
-# An earlier read can only give a larger error.
-PAD_WINDOW = (1.0e-6, 1.5e-6)
+NAMES = ("v(fb)", "v(ri)", "v(enable)", "v(test_mode)", "v(tm_con)", "v(vctrl)", "v(atest)")
+PAD_LIMIT = 5e-6
+WINDOW_NAMES = {"lock": "before test mode", "on": "test mode on", "off": "test mode off"}
 
 
-def falling_crossings(time, value, level):
-    return rising_crossings(time, [-v for v in value], -level)
+def stretches(time, test_mode, start, level):
+    """Windows from the enable edge to test mode on, on to off, and off to the end: (kind, start, stop)."""
+    edges = sorted([(edge, "on") for edge in crossings(time, test_mode, level)] +
+                   [(edge, "off") for edge in crossings(time, test_mode, level, rising=False)])
+    kinds = [kind for _, kind in edges]
+    if kinds != ["on", "off"]:
+        raise ValueError(f"test mode switches {', '.join(kinds) or 'never'}, expected on and off")
+    marks = [(start, "lock")] + edges + [(time[-1], "end")]
+    return [(kind, begin, stop) for (begin, kind), (stop, _) in zip(marks, marks[1:])]
 
 
 def pad_error(time, pad, control, start, stop):
-    """Largest |pad - control| between start and stop."""
+    """Largest |pad - vctrl| between start and stop."""
     samples = [abs(p - c) for t, p, c in zip(time, pad, control) if start <= t <= stop]
     if not samples:
         raise ValueError("no samples in the pad window")
     return max(samples)
 
 
+def connection(time, tm_con, level, begin, stop):
+    """Time at which the logic connects vctrl to the pad inside the test-mode window."""
+    rises = [edge for edge in crossings(time, tm_con, level) if begin <= edge < stop]
+    falls = [edge for edge in crossings(time, tm_con, level, rising=False) if begin <= edge < stop]
+    if len(rises) != 1 or falls:
+        raise ValueError(f"tm_con rises {len(rises)} and falls {len(falls)} times in test mode, expected one rise")
+    return rises[0]
+
+
 def measure(columns, vdd):
     level = vdd / 2
     time = columns["time"]
-    on = rising_crossings(time, columns["v(test_mode)"], level)
-    off = falling_crossings(time, columns["v(test_mode)"], level)
-    if len(on) != 1 or len(off) != 1 or off[0] < on[0] + PAD_WINDOW[1]:
-        raise ValueError(f"the bench must switch test mode on once and off once, {PAD_WINDOW[1] * 1e6:g} us apart at least")
-    figures = {}
-    figures["pad_error_mv"] = pad_error(time, columns["v(atest)"], columns["v(vctrl)"],
-                                        on[0] + PAD_WINDOW[0], on[0] + PAD_WINDOW[1]) * 1e3
-    errors = phase_errors(rising_crossings(time, columns["v(fb)"], level),
-                          rising_crossings(time, columns["v(ri)"], level), 3.125e-9)
-    relocks = [lock_time(errors, on[0], off[0]), lock_time(errors, off[0], time[-1])]
-    if all(relock is not None for relock in relocks):
-        figures["relock_us"] = max(relocks) * 1e6
-    return figures, relocks
+    starts = [(start, stop) for start, stop in windows(time, columns["v(enable)"], level) if stop - start > LAP]
+    if len(starts) != 1:
+        raise ValueError(f"the bench enables the loop {len(starts)} times for longer than a lap, expected once")
+    errors = injection_errors(crossings(time, columns["v(fb)"], level), crossings(time, columns["v(ri)"], level),
+                              starts[0][0], starts[0][1])
+    notes, relocks, figures = [], {}, {}
+    pad = None
+    for kind, begin, stop in stretches(time, columns["v(test_mode)"], starts[0][0], level):
+        inside = [(when, error) for when, error in errors if begin <= when < stop]
+        first = lock_index(inside)
+        name = WINDOW_NAMES[kind]
+        if first is None:
+            notes.append(f"{name} at {begin * 1e9:.1f} ns: no lock within its {len(inside)} injections")
+            if kind == "lock":
+                notes.append("no figure: test mode was entered before a shown lock")
+                return figures, notes
+            relocks[kind] = None
+            continue
+        locked = inside[first][0] - begin
+        notes.append(f"{name} at {begin * 1e9:.1f} ns: in lock {locked * 1e9:.1f} ns after the edge, "
+                     f"{len(inside) - first} injections in the band to the window end")
+        if kind == "lock":
+            continue
+        relocks[kind] = locked
+        if kind == "on":
+            connected = connection(time, columns["v(tm_con)"], level, begin, stop)
+            notes.append(f"vctrl connected to the pad {(connected - begin) * 1e9:.1f} ns after test mode on")
+            read = (stop - T_REF, stop)
+            if read[0] < max(inside[first][0], connected) or read[1] - begin > PAD_LIMIT:
+                raise ValueError(f"the pad read at {read[0] * 1e9:.1f} ns is not inside the locked and connected "
+                                 f"part of the window")
+            pad = pad_error(time, columns["v(atest)"], columns["v(vctrl)"], *read)
+            notes.append(f"pad within {pad * 1e3:.2f} mV of vctrl over the last reference cycle before "
+                         f"{stop * 1e9:.1f} ns")
+    if all(relock is not None for relock in relocks.values()):
+        figures["relock_us"] = max(relocks.values()) * 1e6
+        figures["pad_error_mv"] = pad * 1e3
+    else:
+        notes.append("relock_us and pad_error_mv not printed: a window shows no relock")
+    return figures, notes
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    figures, relocks = measure(read_waveform(os.path.join(folder, "testmode_wave.txt")), vdd)
-    print(f"note: relock after on {relocks[0]}, after off {relocks[1]} (s, None if not relocked)")
+    figures, notes = measure(read_waveform(os.path.join(folder, "testmode_wave.txt"), NAMES), vdd)
+    for note in notes:
+        print(f"note: {note}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

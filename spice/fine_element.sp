@@ -2,12 +2,12 @@
 .subckt fine_element in out vbn vbp vdd vss k=0
 
 * starved stage, the line's a side at 1.25 times its width, timed on its falling edge
-xsp sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58   $ 1.25 line starving pfets, resets the slow node, not timed
+xsp sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 nf=6 ad=6.525 as=8.7 pd=47.32 ps=63.1   $ 1.25 line starving pfets, resets the slow node, not timed
 xpa pa vss sp vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38        $ stands for the line's select device
 xpo slow in pa vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48      $ same input load in every element
 xno slow in na vss sky130_fd_pr__nfet_01v8 w=0.975 l=0.15 ad=0.283 as=0.283 pd=2.53 ps=2.53
 xna na vdd sn vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48       $ stands for the line's select device
-xsn sn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ 0.875 line starving nfets, sets tau2 = tau1/8 with the unit load
+xsn sn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=17.1 l=0.5 nf=4 ad=2.480 as=3.719 pd=18.86 ps=28.29 $ 0.95 line starving nfets, keeps the widest step under tau1/8 plus 20 % at -40 C
 
 * unit loads, k plus a base of four, which keeps the charge shared from sn and na at the edge from bending the first steps
 xlp vdd slow vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 m={k+4}

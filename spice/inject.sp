@@ -1,38 +1,80 @@
-* inject: injection window and reference edge for element 0, with its detector copy
-.subckt inject ref_int ref_copy ph8 ph15 last_lap enable vbn vbp sel selb ri rib ri_copy_tap vdd vss
+* inject: arming, injection window and reference edge for element 0
+.subckt inject ref_int ref_copy ph0b ph4b ph11b fbi last_lap enable vbn vbp sel selb selq stq rirb ri rib rp_tap vdd vss
 
-* window, set at ph8 of lap 15 and cleared once ri and fb are both high
-xclr ph15 ri_tap clrb vdd vss cmos_nand2
+* enable complement
+xen enable enb vdd vss cmos_inv
+
+* ri window: a latch set in lap 15 from ph0 to ph4 (ph0 high, ph4 low, last_lap high), cleared once ri, fb
+* and sel are all high or by enable low. ri takes its starting state here, between element 0's two edges of
+* the lap, because the arming that follows must come well before the reference edge. Set from ph8, as sel is,
+* the flip-flops were armed only 0.3 ns before fb at tt, after the reference edge of a locked loop.
+xph0 ph0b ph0 vdd vss cmos_inv
+xseta ph0 ph4b last_lap setab vdd vss cmos_nand3 wn=1.26 wp=0.84
+xclr rib_load fbi sel clrb vdd vss cmos_nand3 wn=1.26 wp=0.84     $ ri injected (rib low), so rp_tap carries the detector alone
 xclr2 clrb clr vdd vss cmos_inv
-xsel ph8 last_lap clrb selq selqb vdd vss dffr
+xaq setab aqb aq vdd vss cmos_nand2 wn=1.28 wp=1.68
+xaqb aq clrb enable aqb vdd vss cmos_nand3
 
-* start window, open from enable low until the first injection is done
+* start window, from enable low until the first injection is done
 xst clr vdd enable stq stqb vdd vss dffr
-xen1 selqb stq sel vdd vss cmos_nand2 wn=1.28 wp=1.68
-xen2 sel selb vdd vss cmos_inv wn=0.84 wp=1.68
 
-* reference edge, held low outside the window and while enable is low
-xrr1 sel enable rirbn vdd vss cmos_nand2
-xrr2 rirbn rirb vdd vss cmos_inv
+* ri window or the start window, and its complement for the ri and arming paths
+xgo aq stqb gob vdd vss cmos_nor2 wn=0.84 wp=1.68
+xgo2 gob go vdd vss cmos_inv
+
+* arming: the same gate and replica as ri and one inverter, so the flip-flops are released only after ri has
+* taken its starting state, and let go only after go has fallen, so the state cannot return to ri. A reference
+* edge before the arming is flagged late by the detector.
+xaa gob vss aa vdd vss cmos_nor2 wn=0.84 wp=1.68
+xaab go vss aab vdd vss cmos_nor2 wn=0.84 wp=1.68
+xa1 aa aab vss vdd vss vdd a1 a1b vbn vbp vdd vss delay_element
+xam a1b notarmed vdd vss cmos_inv wn=0.84 wp=1.68
+xamb a1 a1m vdd vss cmos_inv wn=0.84 wp=1.68          $ the same load on a1
+xarm notarmed armed vdd vss cmos_inv
+xa1l a1 a1l vdd vss tap_buffer                         $ the replica's outputs carry a line node's tap load
+xa1bl a1b a1bl vdd vss tap_buffer
+xrrb notarmed enb rirb vdd vss cmos_nor2 wn=0.84 wp=1.68
+
+* reference edge: ri and rib rest high, take the starting state (ri low) from go, and flip on the reference
 xri ref_int vdd rirb riq riqb vdd vss dffr
-xrep riqb riq vss vdd vss vdd ri rib vbn vbp vdd vss delay_element
-xrt ri ri_tap vdd vss tap_buffer                    $ same load as the tap buffer on fb
+xra gob riq ra vdd vss cmos_nor2 wn=0.84 wp=1.68
+xrab riqb vss rab vdd vss cmos_nor2 wn=0.84 wp=1.68
+xrep ra rab vss vdd vss vdd ri rib vbn vbp vdd vss delay_element
+xrt ri rp_tap vdd vss tap_buffer                    $ ri carries fb's load, element 0 and a tap buffer, whose output is the
+*                                                     detector's reference, as ph15's tap buffer on fb is its feedback
+xrtb rib rib_tap vdd vss tap_buffer                 $ the same on rib
+xrtl rib_tap rib_load vdd vss cmos_inv              $ the tap's unit inverter
 
-* detector copy of the same path, with the same loads
-xcp ref_copy vdd rirb cpq cpqb vdd vss dffr
-xcrep cpqb cpq vss vdd vss vdd ri_copy rib_copy vbn vbp vdd vss delay_element
-xcld vss vdd ri_copy rib_copy vss vdd dcy dcyb vbn vbp vdd vss delay_element
-xct ri_copy ri_copy_tap vdd vss tap_buffer
+* sel window: a latch set in lap 15 from ph8 to ph11 (ph0 low, ph11 low) once armed, after element 0's
+* mid-lap edge, and cleared with the ri window
+xsetb ph0b ph11b armed setb vdd vss cmos_nand3 wn=1.26 wp=0.84
+xsq setb selqb selq vdd vss cmos_nand2 wn=1.28 wp=1.68
+xsqb selq clrb enable selqb vdd vss cmos_nand3
+xgs selq stqb gsb vdd vss cmos_nor2 wn=0.84 wp=1.68
+xgs2 gsb gs vdd vss cmos_inv
 
-* tap output dummies, matching what ph15 drives in the detector
-xdr1 ri_tap dr1 vdd vss cmos_inv wn=0.84 wp=0.84    $ the fbg nand3 input
-xdr2 ri_tap dr2 vdd vss cmos_inv                    $ the fbb inverter
+* sel path: the same gate and replica as ri and then two inverters
+xsa gsb vss sa vdd vss cmos_nor2 wn=0.84 wp=1.68
+xsab gs vss sab vdd vss cmos_nor2 wn=0.84 wp=1.68
+xs1 sa sab vss vdd vss vdd s1 s1b vbn vbp vdd vss delay_element
+xsm s1b s1m vdd vss cmos_inv wn=0.84 wp=1.68
+xsmb s1 s1mb vdd vss cmos_inv wn=0.84 wp=1.68
+xsd s1m sel vdd vss cmos_inv wn=1.68 wp=3.36         $ element 0's four switch gates on each side
+xsdb s1mb selb vdd vss cmos_inv wn=1.68 wp=3.36
+xs1l s1 s1l vdd vss tap_buffer                      $ the replica's outputs carry a line node's tap load
+xs1bl s1b s1bl vdd vss tap_buffer
 
 * estimated wire loads
-cw1 sel vss 3f
-cw2 selb vss 2f
+cw1 sel vss 4f
+cw2 selb vss 3f
 cw3 ri vss 2f
-cw4 ri_copy vss 2f
-cw5 rirb vss 2f
-cw6 clr vss 1f
+cw4 rib vss 2f
+cw7 gob vss 2f
+cw8 rirb vss 2f
+cw9 clr vss 1f
+cw10 selq vss 1f
+cw11 selqb vss 1f
+cw12 aq vss 1f
+cw13 aqb vss 1f
+cw14 armed vss 1f
 .ends

@@ -1,6 +1,6 @@
 * logic_io: zamtofstamp_logic in d_cosim, with bridges, output buffers and clock loads
 .subckt logic_io vdd vss
-+ ph0 ph4 enable test_mode start_hit stop_hit start_q0 start_q1 start_q2 start_q3 start_q4
++ ph0 ph4 ph0b ph4b enable test_mode start_hit stop_hit start_q0 start_q1 start_q2 start_q3 start_q4
 + start_q5 start_q6 start_q7 start_f0 start_f1 start_f2 start_f3 start_f4 start_f5 start_f6
 + start_f7 start_f8 start_f9 stop_q0 stop_q1 stop_q2 stop_q3 stop_q4 stop_q5 stop_q6 stop_q7
 + stop_f0 stop_f1 stop_f2 stop_f3 stop_f4 stop_f5 stop_f6 stop_f7 stop_f8 stop_f9 last_lap
@@ -98,20 +98,17 @@ xbuf_tm_pre_b m_tm_pre tm_pre vdd vss cmos_inv wn=0.84 wp=1.68
 xbuf_tm_con_a b_tm_con m_tm_con vdd vss cmos_inv wn=0.42 wp=0.84
 xbuf_tm_con_b m_tm_con tm_con vdd vss cmos_inv wn=0.84 wp=1.68
 
-* clock buffers and clock-tree loads
-* The tap buffers also clock the channels' first level, so every tap must carry the same load. A first cut hung
-* the tree loads on ph0 and ph4 directly, and in the convert run at tt (2026-12-20 13:51) ph4 came 43 ps late
-* against an even spacing from ph0. Each clock now enters through a unit inverter, the load that the top level
-* also puts on every other tap, and a second inverter at fan-out 4 to 5 drives the tree.
+* clock drivers and clock-tree loads
+* The tap buffers also clock the channels' first level, so every tap must carry the same load. The line puts
+* one unit inverter on each of its sixteen taps and hands the inverted ph0 and ph4 (ph0b, ph4b) to the
+* drivers below, which the tap buffers therefore never see.
 * ph0 clocks the 11 counter and last_lap flip-flops, which the flow leaves on
 * the net unbuffered (11 x 1.79 fF = 20 fF, or 9 minimum inverter gates at 2.30 fF).
 * ph4 clocks about 220 flip-flops (390 fF), which the flow puts behind a clock
 * tree, so the buffer sees its first level, about six clkbuf_16 inputs (44 fF),
 * taken as 20 minimum inverter gates.
-xck0a ph0 ck0n vdd vss cmos_inv                                 $ unit, the tap's only load from the logic
-xck0b ck0n ck0 vdd vss cmos_inv wn=0.84 wp=1.68                 $ fan-out 4.5 into nine unit gates
-xck4a ph4 ck4n vdd vss cmos_inv                                 $ unit, the tap's only load from the logic
-xck4b ck4n ck4m vdd vss cmos_inv wn=1.26 wp=2.52                $ fan-out 3
+xck0b ph0b ck0 vdd vss cmos_inv wn=0.84 wp=1.68                 $ fan-out 4.5 into nine unit gates
+xck4b ph4b ck4m vdd vss cmos_inv wn=1.26 wp=2.52                $ fan-out 3
 xck4c ck4m ck4 vdd vss cmos_inv wn=4.2 wp=8.4                   $ fan-out 2, the tree's first level
 xload_ph0 ck0 ph0_load vdd vss cmos_inv wn=3.78 wp=7.56         $ nine unit inverters in one, the same gate area
 xload_ph4 ck4 ph4_load vdd vss cmos_inv wn=8.4 wp=16.8          $ twenty unit inverters in one, the same gate area

@@ -1,10 +1,10 @@
 * loop_core: recycling line with its bias, injection, detector, charge pump and filter
-.subckt loop_core ref enable last_lap vctrl vbuf fb ri ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdd vss
+.subckt loop_core ref enable last_lap vctrl vbuf fb ri ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph0b ph4b vdd vss
 xbias vctrl vbn vbp vdd vss delay_bias
 xref ref ref_int ref_copy ref_late vdd vss ref_buffer
-xinj ref_int ref_copy ph8 ph15 last_lap enable vbn vbp sel selb ri rib rp_tap vdd vss inject
-xpfd rp_tap sel selb ref_late ph15 enable up upb dn dnb vdd vss pfd
-xline ri rib sel selb vbn vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 fb vdd vss recycling_line
+xinj ref_int ref_copy ph0b ph4b ph11b fbi last_lap enable vbn vbp sel selb selq stq rirb ri rib rp_tap vdd vss inject
+xpfd rp_tap ph15b fbi sel selq stq rirb ref_late enable up upb dn dnb vdd vss pfd
+xline ri rib sel selb vbn vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 fb ph0b ph4b ph11b ph15b vdd vss recycling_line
 xpump up upb dn dnb enable vctrl vbuf vbn vdd vss charge_pump
 xfilter vctrl vss loop_filter
 .ends

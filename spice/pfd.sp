@@ -1,26 +1,70 @@
-* pfd: tri-state phase-frequency detector with reset delay and window handling
-.subckt pfd rp_tap sel selb ref_late ph15 enable up upb dn dnb vdd vss
+* pfd: phase detector on the window-gated feedback and reference copy, with a short designed overlap
+.subckt pfd rp_tap ph15b fbi sel selq stq rirb ref_late enable up upb dn dnb vdd vss
 
-* gated inputs, one nand3 each so both edges see the same gate
-xgr rp_tap sel vdd rpn vdd vss cmos_nand3
+* fb reaches this block through the line's unit inverter on ph15 (ph15b); the copy gets the same two inverters
+xrpa rp_tap rpb vdd vss cmos_inv
+xrpi rpb rpi vdd vss cmos_inv
+xfbi ph15b fbi vdd vss cmos_inv
+
+* loads that fb's path carries elsewhere: ph15b on the fixed-pulse gate, fbi on the clear gate in inject
+xdrb vdd vdd rpb drb vdd vss cmos_nand3
+xdri vdd rpi vdd dri vdd vss cmos_nand3 wn=1.26 wp=0.84
+
+* window gate, the same nand3 on both, opened two gates after sel
+* rpi rests high with ri and must have fallen before the gate opens. When ri and sel took their states from
+* one window, rp glitched at every opening and set the up flip-flop there, and the loop settled fb against
+* sel, 1.3 to 1.9 ns from the reference.
+xgr rpi wg blockb rpn vdd vss cmos_nand3
 xgr2 rpn rp vdd vss cmos_inv
-xgf ph15 sel blockb fbn vdd vss cmos_nand3
+xgf fbi wg blockb fbn vdd vss cmos_nand3
 xgf2 fbn fbg vdd vss cmos_inv
 
-* detector flip-flops, held in reset while the window is closed or enable is low
-xfu rp vdd prb upq upqb vdd vss dffr
-xfd fbg vdd prb dnq dnqb vdd vss dffr
+* the gate stays shut through the start window (stq low), where the line waits and fb may already be high,
+* so a dn flip-flop set at enable cannot pull vctrl down until the first injection
+xwg sd2 stq wgb vdd vss cmos_nand2
+xwg2 wgb wg vdd vss cmos_inv
 
-* reset after both are set; the steering pump has no dead zone, so the reset path is kept short, since pump mismatch costs phase in proportion to the pulse width
-xb1 upq dnq bothn vdd vss cmos_nand2
-xb2 bothn d1 vdd vss cmos_inv
-xb6a sel enable sdis vdd vss cmos_nand2
-xb7 sdis d1 prb vdd vss cmos_nor2
+* three unit loads on fbi, so fb reaches the gates later than ri
+* At lock the pump needs up about 45 ps wider than dn at mid-swing, because the pfet steering switches, with
+* their sources near vctrl, conduct only in the bottom sixth of their gate swing and the nfet switches above
+* about 60 %. With the paths equal the loop settled with fb 50 to 65 ps behind ri at tt 27 C, with two more
+* inverters on fb about 26 ps ahead, and with these loads within 10 ps (loop runs of 2026-12-21 04:00 to 04:45).
+xfd1 fbi fl1 vdd vss cmos_inv
+xfd2 fbi fl2 vdd vss cmos_inv
+xfd3 fbi fl3 vdd vss cmos_inv
 
-* a reference edge outside the window means the line is slow by more than the window
-xlt ref_late selb enable late lateb vdd vss dffr
+* state flip-flops, out of reset from selq (a replica stage before sel) until sel has cleared
+xw1 selq sel wn1 vdd vss cmos_nor2
+xw2 wn1 wo vdd vss cmos_inv
+xw3 wo enable wn2 vdd vss cmos_nand2
+xw4 wn2 wrb vdd vss cmos_inv wn=0.84 wp=1.68
+xfu rp vdd wrb upq upqb vdd vss dffr
+xfd fbg vdd wrb dnq dnqb vdd vss dffr
 
-* block dn from then until the next injection is done, so that only up acts
+* overlap: once both are set, killb ends both outputs; two inverters give the later output time to rise
+xk upq dnq kill1 vdd vss cmos_nand2 wn=1.68 wp=0.84
+xk2 kill1 kill2 vdd vss cmos_inv wn=0.84 wp=2.52
+xk3 kill2 killb vdd vss cmos_inv wn=2.52 wp=2.52
+
+* outputs; up also carries the late pulse (xb or lpb low)
+xua upq killb blockb ua vdd vss cmos_nand3 wn=2.52 wp=2.52     $ block also ends an up already set by a reference copy that
+xda dnq killb blockb da vdd vss cmos_nand3 wn=2.52 wp=2.52     $ passed while the late flag saw the ri flip-flop unarmed
+xuo ua xb lpb uo vdd vss cmos_nand3 wn=2.52 wp=2.52
+
+* drivers: on both sides the switch to vctrl turns first and the switch to the dump node one stage later, so
+* the two pairs start and end alike; sized for the 10 um pfet and 4 um nfet switches
+xub uo upb vdd vss cmos_inv wn=2.52 wp=5.04
+xuu upb up vdd vss cmos_inv wn=2.52 wp=5.04
+xdd da dn vdd vss cmos_inv wn=1.68 wp=3.36
+xdb dn dnb vdd vss cmos_inv wn=1.26 wp=2.52
+
+* a reference edge that came while the ri flip-flop was still held in reset is flagged late
+xlr rirb rirbn vdd vss cmos_inv
+xlt ref_late rirbn enable late lateb vdd vss dffr
+
+* block the detector from then until the next injection is done, and give up instead from the late reference
+* edge until ph15 rises in lap 15, which is the line's lag. A pulse that began only at sel was 0.8 ns whatever
+* the lag, and a slow line crept in by 2 mV of vctrl every other cycle.
 xhd1 sel sd1 vdd vss cmos_inv
 xhd2 sd1 sd2 vdd vss cmos_inv
 xhd3 sd2 sd3 vdd vss cmos_inv                   $ two more stages: with two, the clock and the reset release
@@ -30,25 +74,18 @@ xhrb2 hrbn hrb vdd vss cmos_inv
 xhold sd4 late hrb hold holdb vdd vss dffr      $ clocked after its reset lets go, so the window's own edge sets it
 xbk1 late hold blockb vdd vss cmos_nor2
 xbk2 blockb block vdd vss cmos_inv
-xfbb ph15 fbb vdd vss cmos_inv
-xx block sel fbb xb vdd vss cmos_nand3
-
-* dummies, so rp_tap carries what ph15 carries
-xdp1 rp_tap dp1 vdd vss cmos_inv wn=0.64 wp=0.84
-xdp2 rp_tap dp2 vdd vss cmos_inv
-
-* outputs, the same gate on up and dn
-xou upqb xb up vdd vss cmos_nand2 wn=1.28 wp=1.68
-xod dnqb vdd dn vdd vss cmos_nand2 wn=1.28 wp=1.68
-xoub up upb vdd vss cmos_inv wn=0.84 wp=1.68
-xodb dn dnb vdd vss cmos_inv wn=0.84 wp=1.68
+xx block sel ph15b xb vdd vss cmos_nand3
+xlp late sd1 lpb vdd vss cmos_nand2
 
 * estimated wire loads
 cw1 rp vss 1f
 cw2 fbg vss 1f
-cw3 prb vss 2f
-cw4 up vss 2f
-cw5 dn vss 2f
-cw6 upb vss 2f
-cw7 dnb vss 2f
+cw3 wrb vss 2f
+cw4 killb vss 1f
+cw5 up vss 2f
+cw6 dn vss 2f
+cw7 upb vss 2f
+cw8 dnb vss 2f
+cw9 uo vss 0.5f
+cw10 lpb vss 0.5f
 .ends

@@ -17,7 +17,7 @@ xoff gate2 enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 * The LVT mirror leaks about 13 uA at ff, 125 C with its gate at vdd, so a regular-Vt header cuts it off.
 xhead vmirror enable vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ wide, about 30 mV drop at ss with the whole preset current
 xpm1 mirror mirror vmirror vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58      $ wide for headroom at ss
-xpm2 vpre mirror vmirror vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=9 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ nine times the reference, before the corner sense takes its share
+xpm2 vpre mirror vmirror vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=8 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ eight times the reference, before the corner sense takes its share
 xpm3 vsense mirror vmirror vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58     $ one reference current into the sense diode
 xpoff mirror enable_b vmirror vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ shuts the mirror once enabled
 
@@ -25,11 +25,11 @@ xpoff mirror enable_b vmirror vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244
 * A short LVT device biased from a long regular diode draws more at ff and less at ss than the
 * reference predicts, so the replica gets less current at ff and more at ss, as the line needs.
 xmd vsense vsense vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ long regular channel, little corner spread, and its threshold tracks the sink's over temperature
-xmx vpre vsense vss vss sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.15 ad=0.638 as=0.638 pd=5.78 ps=5.78    $ short channel for corner spread, width from a sweep so tt and ff land 10 to 30 % fast
+xmx vpre vsense vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38    $ short channel for corner spread, width and mirror ratio from an operating-point search against the ring's 10 to 30 % fast windows
 
 * replica of the delay_bias control leg
-xmr vpre vpre sc vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58            $ same as delay_bias
-xrr sc vss vss sky130_fd_pr__res_high_po_0p35 l=2                                                  $ same as delay_bias
+xmr vpre vpre sc vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32     $ same as delay_bias
+xrr sc vss vss sky130_fd_pr__res_high_po_0p35 l=1.9                                                $ same as delay_bias
 xpd vpre enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42     $ empties vpre once enabled
 
 * hold switch onto vctrl

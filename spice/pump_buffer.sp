@@ -1,18 +1,43 @@
-* pump_buffer: unity-gain buffer that holds the pump's dump node at vctrl
+* pump_buffer: folded-cascode amplifier of the pump, the replica leg's amplifier and the dump node's buffer
 .subckt pump_buffer inp inn out nbias vdd vss
 
-* tail
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ 2.3 times the 14 um nbias diode: at idle it makes up down less up on the dump node, which at ss, where up runs short of headroom, was more than a 16 um tail gave (output at the rail)
+* bias current from a poly resistor, so that the cascode gate below keeps its drop over the whole vctrl range
+xb1 pb vss vss sky130_fd_pr__res_high_po_0p35 l=100                                           $ about 2 uA
+xb2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb3 nbias pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb4 nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input pair
-xin1 load inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ wide for near weak inversion, so vctrl can go low
-xin2 out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* cascode gate: a diode like the cascodes below a resistor of a fifth of the bias resistor, about 0.2 V
+xb5 vr vdd vss sky130_fd_pr__res_high_po_0p35 l=18
+xb6 pc pc vr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb7 pc nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* mirror load
-xld1 load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ small, its pole must sit well above the unity-gain frequency
-xld2 out load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* top sources, 2.5 times the bias current each
+xp3 fa pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp4 fb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* estimated wire load
-cw_tail tail vss 1f
-cw_load load vss 1f
+* two input pairs: native for vctrl near ground, LVT near the top of the range
+xi1 fa inp tl vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xi2 fb inn tl vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xt1 tl nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi3 fa inp tn vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xi4 fb inn tn vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xt2 tn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cascodes and the bottom mirror
+xp5 fc pc fa vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp6 out pc fb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn7 fc fc vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn8 out fc vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* estimated wire loads
+cw_pb pb vss 1f
+cw_nbias nbias vss 1f
+cw_pc pc vss 1f
+cw_fa fa vss 1f
+cw_fb fb vss 1f
+cw_fc fc vss 1f
+cw_tl tl vss 1f
+cw_tn tn vss 1f
+cw_out out vss 1f
 .ends

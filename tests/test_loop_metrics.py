@@ -4,101 +4,168 @@ import sys
 
 import pytest
 
+sys.path.insert(0, os.path.dirname(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
-import loop_metrics as lm  # noqa: E402
+import injection  # noqa: E402
+import loop_metrics  # noqa: E402
+from synthetic_waves import T_REF, loop_columns, write_wrdata  # noqa: E402
+
+PS = 1e-12
+SETTLED = [3, -2, 1, 0, -1, 2, 1, -3, 2, 0, 1, -1]
 
 
-def ramp_wave(edges, time_step=10e-12, stop=None, rise=50e-12, vdd=1.8):
-    """A square-ish waveform with a rising edge of given duration at each listed time."""
-    stop = stop or max(edges) + 2e-9
-    time, value = [], []
-    t = 0.0
-    while t <= stop:
-        level = 0.0
-        for edge in edges:
-            if edge <= t < edge + rise:
-                level = vdd * (t - edge) / rise
-            elif edge + rise <= t < edge + 1e-9:
-                level = vdd
-        time.append(t)
-        value.append(level)
-        t += time_step
-    return time, value
+def settle_after(count):
+    """A loop halving its error for count injections, then settled within 3 ps."""
+    return [-1500 * PS / 2 ** n for n in range(count)] + [e * PS for e in SETTLED]
 
 
-def test_rising_crossing_at_midpoint():
-    time, value = ramp_wave([1e-9])
-    crossings = lm.rising_crossings(time, value, 0.9)
-    assert len(crossings) == 1
-    assert crossings[0] == pytest.approx(1e-9 + 25e-12, abs=1e-13)
+def two_starts(first, second, stop_gap=4e-9):
+    """Two starts, each 5 ns before its first injection, with the window ending after the last one."""
+    starts = []
+    on = 100e-9
+    for errors in (first, second):
+        injection_first = on + 5e-9
+        off = injection_first + len(errors) * T_REF + stop_gap
+        starts.append((on, off, injection_first, errors))
+        on = off + 200e-9
+    last_on, last_off, last_first, last_errors = starts[-1]
+    starts[-1] = (last_on, None, last_first, last_errors)
+    return loop_columns(starts, last_off)
 
 
-def test_falling_edges_are_not_rising():
-    time = [0, 1e-9, 2e-9]
-    assert lm.rising_crossings(time, [1.8, 0.0, 0.0], 0.9) == []
+def test_crossing_of_a_linear_edge_is_at_its_middle():
+    time = [0.0, 1e-9, 1.05e-9, 2e-9]
+    value = [0.0, 0.0, 1.8, 1.8]
+    assert injection.crossings(time, value, 0.9) == [pytest.approx(1.025e-9, abs=1e-15)]
+    assert injection.crossings(time, value, 0.9, rising=False) == []
 
 
-def test_phase_error_sign_late_feedback_is_positive():
-    errors = lm.phase_errors([10.030e-9], [10.0e-9], 3.125e-9)
-    assert errors[0][1] == pytest.approx(30e-12)
-    errors = lm.phase_errors([9.970e-9], [10.0e-9], 3.125e-9)
-    assert errors[0][1] == pytest.approx(-30e-12)
+def test_wobble_about_the_level_gives_one_edge():
+    time = [0, 1, 2, 3, 4, 5]
+    value = [0.0, 0.95, 0.88, 0.95, 1.8, 1.8]
+    assert len(injection.crossings(time, value, 0.9)) == 1
 
 
-def test_lock_time_after_last_excursion():
-    errors = [(1e-6 + n * 50e-9, e) for n, e in enumerate([-5e-9, -2e-9, 400e-12, 30e-12, 10e-12, -8e-12, 5e-12])]
-    assert lm.lock_time(errors, 1e-6, 2e-6) == pytest.approx(4 * 50e-9)
+def test_late_feedback_reads_positive_and_early_negative():
+    for error in (30 * PS, -30 * PS, 2e-9, -7e-9):
+        data = loop_columns([(10e-9, None, 20e-9, [0.0, error, 0.0])], 200e-9)
+        fb = injection.crossings(data["time"], data["v(fb)"], 0.9)
+        ri = injection.crossings(data["time"], data["v(ri)"], 0.9)
+        errors = injection.injection_errors(fb, ri, 10e-9, 200e-9)
+        assert [e for _, e in errors] == pytest.approx([0.0, error, 0.0], abs=0.05 * PS)
 
 
-def test_lock_time_none_when_last_error_is_outside():
-    errors = [(1e-6, 5e-12), (1.05e-6, 25e-12)]
-    assert lm.lock_time(errors, 1e-6, 2e-6) is None
+def test_ringing_loop_is_not_locked():
+    ringing = [e * PS for e in [800, -600, 400, -300, 10, 300, -200, 10, 120, -90, 10, 60, -40, 10, 30, -25,
+                                10, 22, -21, 10, 25, -22]]
+    data = two_starts(ringing, settle_after(4))
+    figures, notes = loop_metrics.measure(data, 1.8)
+    assert "lock_time_us" not in figures
+    assert "phase_error_ps" not in figures
+    assert any("start 1" in note and "no lock" in note for note in notes)
 
 
-def test_cycle_gain_of_halving_error():
-    errors = [(n, 1.6e-9 / 2 ** n) for n in range(6)]
-    assert lm.cycle_gain(errors) == pytest.approx(0.5)
+def test_single_in_band_injection_at_the_end_is_not_a_lock():
+    errors = [e * PS for e in [800, -600, 400, -300, 10]]
+    assert injection.lock_index(list(enumerate(errors))) is None
 
 
-def test_cycle_gain_of_ringing_error_is_above_one():
-    errors = [(n, 1e-9 * (-0.5) ** n) for n in range(4)]
-    assert lm.cycle_gain(errors) == pytest.approx(1.5)
+def test_known_lock_time_and_mean():
+    # Errors out of band for six injections after the first, so lock is at the 8th injection:
+    # 5 ns after enable to the first injection, then seven reference cycles.
+    data = two_starts(settle_after(6), settle_after(6))
+    figures, _ = loop_metrics.measure(data, 1.8)
+    assert figures["lock_time_us"] == pytest.approx((5e-9 + 7 * T_REF) * 1e6, abs=1e-6)
+    assert figures["phase_error_ps"] == pytest.approx(abs(sum(SETTLED) / len(SETTLED)), abs=0.01)
 
 
-def test_worst_lock_is_taken_in_both_orders(tmp_path):
-    for first, second in ((3, 6), (6, 3)):
-        enables = [100e-9, 2000e-9]
-        errors = []
-        for start, slow_cycles in zip(enables, (first, second)):
-            for n in range(12):
-                errors.append((start + 40e-9 + n * 50e-9, 1e-9 if n < slow_cycles else 1e-12))
-        fb = [t + e for t, e in errors]
-        ri = [t for t, _ in errors]
-        columns = build_columns(fb, ri, enables, stop=3000e-9)
-        figures, _, _ = lm.measure(columns, 1.8)
-        assert figures["lock_time_us"] == pytest.approx((40e-9 + 6 * 50e-9) * 1e6, rel=1e-3)
+def test_nine_in_band_injections_are_not_a_lock():
+    errors = settle_after(6)[:6 + 9]
+    data = two_starts(errors, settle_after(6))
+    figures, notes = loop_metrics.measure(data, 1.8)
+    assert "lock_time_us" not in figures
 
 
-def build_columns(fb, ri, enables, stop):
-    time = [n * 10e-12 for n in range(int(stop / 10e-12))]
-    def square(edges):
-        values = []
-        index = 0
-        for t in time:
-            while index < len(edges) and edges[index] <= t:
-                index += 1
-            values.append(1.8 if index and t - edges[index - 1] < 1e-9 else 0.0)
-        return values
-    return {"time": time, "v(fb)": square(fb), "v(ri)": square(ri), "v(enable)": square(enables)}
+def test_run_left_again_is_not_a_lock():
+    errors = settle_after(4) + [40 * PS] + [1 * PS] * 5
+    data = two_starts(errors, settle_after(4))
+    figures, _ = loop_metrics.measure(data, 1.8)
+    assert "lock_time_us" not in figures
+
+
+@pytest.mark.parametrize("order", [(3, 7), (7, 3)])
+def test_worse_lock_time_in_both_orders(order):
+    data = two_starts(settle_after(order[0]), settle_after(order[1]))
+    figures, _ = loop_metrics.measure(data, 1.8)
+    assert figures["lock_time_us"] == pytest.approx((5e-9 + 8 * T_REF) * 1e6, abs=1e-6)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worse_phase_error_in_both_orders(swap):
+    small = settle_after(3)[:3] + [2 * PS] * 12
+    large = settle_after(3)[:3] + [-15 * PS] * 12
+    first, second = (large, small) if swap else (small, large)
+    figures, _ = loop_metrics.measure(two_starts(first, second), 1.8)
+    assert figures["phase_error_ps"] == pytest.approx(15, abs=0.01)
+
+
+def test_cycle_gain_of_a_halving_error():
+    figures, _ = loop_metrics.measure(two_starts(settle_after(6), settle_after(6)), 1.8)
+    assert figures["cycle_gain"] == pytest.approx(0.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worse_cycle_gain_in_both_orders(swap):
+    ringing = [e * PS for e in [1600, -800, 400, -200, 100]] + [e * PS for e in SETTLED]
+    first, second = (ringing, settle_after(6)) if swap else (settle_after(6), ringing)
+    figures, _ = loop_metrics.measure(two_starts(first, second), 1.8)
+    assert figures["cycle_gain"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_no_cycle_gain_from_fewer_than_two_pairs():
+    quick = [e * PS for e in [300, 150]] + [e * PS for e in SETTLED]
+    figures, notes = loop_metrics.measure(two_starts(quick, settle_after(6)), 1.8)
+    assert "cycle_gain" not in figures
+    assert any("too few" in note for note in notes)
+
+
+def test_pairs_across_a_skipped_cycle_are_not_ratios():
+    errors = [(0.0, 1e-9), (T_REF, 0.5e-9), (3 * T_REF, 0.25e-9), (4 * T_REF, 0.125e-9)]
+    assert injection.cycle_ratios(errors) == pytest.approx([0.5, 0.5])
+
+
+def test_one_start_fails():
+    with pytest.raises(ValueError):
+        loop_metrics.measure(loop_columns([(10e-9, None, 20e-9, settle_after(3))], 1e-6), 1.8)
+
+
+def run_script(folder):
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8"}
+    return subprocess.run([sys.executable, loop_metrics.__file__], env=environment, capture_output=True, text=True)
+
+
+def test_script_prints_figures(tmp_path):
+    write_wrdata(tmp_path / "loop_wave.txt", two_starts(settle_after(6), settle_after(3)))
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = [line for line in result.stdout.splitlines() if not line.startswith("note:")]
+    assert lines == ["lock_time_us = 0.355", "phase_error_ps = 0.25", "cycle_gain = 0.5"]
 
 
 def test_missing_file_fails(tmp_path):
-    result = subprocess.run([sys.executable, lm.__file__], env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"},
-                            capture_output=True, text=True)
-    assert result.returncode != 0
+    assert run_script(tmp_path).returncode != 0
 
 
 def test_garbled_file_fails(tmp_path):
     (tmp_path / "loop_wave.txt").write_text("time v(fb) v(ri) v(enable)\n0 0 0\n")
-    with pytest.raises(ValueError):
-        lm.read_waveform(str(tmp_path / "loop_wave.txt"))
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_missing_column_fails(tmp_path):
+    (tmp_path / "loop_wave.txt").write_text("time v(fb) v(ri)\n0 0 0\n1e-9 0 0\n")
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_not_a_number_fails(tmp_path):
+    (tmp_path / "loop_wave.txt").write_text("time v(fb) v(ri) v(enable)\n0 0 0 0\n1e-9 nan 0 0\n")
+    assert run_script(tmp_path).returncode != 0

@@ -31,11 +31,15 @@ Two commands do all the set-up on a fresh machine of this kind (`chip`), whose i
 
 `.ci/run` calls `make test`.
 
-Four more targets run single benches at tt and are not part of the sign-off. Their results are recorded below when they have been run.
+More targets run single benches outside the sign-off. Their results are recorded below when they have been run.
 
 | Command | What it does |
 | --- | --- |
-| `make preset` | the preset alone at tt, ss and ff, charging vctrl from 0 V with enable low (the start value of the convert bench) |
+| `make ring` | the line's free ring at the six corner and temperature pairs: lap against vctrl, lock voltage, K_T, supply sensitivity S, tap spacing, saturation of the starving devices and power |
+| `make gain-table` | lock voltage and K_T from a free ring, then the pump's up and down currents at that voltage, the buffer's offset and the loop gain per cycle G = Icp K_T / C, at the six pairs |
+| `make window-table` | line, injection, detector and reference buffer at a fixed vctrl (at lock, 1 ns slow and 1 ns fast over 16 laps), every reference edge injected or flagged late, at the six pairs |
+| `make crossed` | the block benches at crossed corners (slow and cold at 1.98 V, fast and hot at 1.62 V, passives against transistors, sf and fs) |
+| `make preset` | the preset alone at tt, ss and ff, charging vctrl from 0 V with enable low |
 | `make slow-start` | the loop bench at tt from a line slowed to vctrl = 0.7 V and enabled at once, without the preset |
 | `make enable-phases` | the loop bench at tt with its second start at three more phases of the reference |
 | `make ri-high-start` | the loop bench at tt with the ri flip-flop powered up high, and again with the first disable while ri is high after an injection |
@@ -65,15 +69,15 @@ All figures are schematic, since no block is drawn yet. Unless a row says otherw
 | static_phase_error (loop) | 20 ps | 217 ps (tt -40 C), 409 ps (tt 125 C): the last 20 injections still hold the acquisition; the settled ones at tt read -11 to +15 ps | no |
 | loop_stability (loop) | 1.0 | 1.19 (tt -40 C), 1.55 (tt 125 C), 2.07 (ff -40 C), 2.44 (ff 125 C), none at ss | no |
 | pump_stability (pump) | 60 deg | 92.3 (tt), 94.8 (ss), 95.2 (ff) | yes |
-| tap_position (taps, 20 mismatch samples, tt, 110 ns run) | 40 ps | 49.9 to 3535 ps | no |
-| fine_lsb_min (fine) | 19.53 ps | 22.98 (tt -40 C), 23.53 (tt 125 C), 18.78 (ss -40 C), 18.42 (ss 125 C), 25.73 (ff -40 C), 25.98 (ff 125 C) | no |
-| fine_lsb_max (fine) | 29.30 ps | 25.08, 25.02, 19.02, 19.76, 28.30, 27.85 (same order) | yes |
-| convert_typical (convert, tt) | 60 ps | codes 206, 325, 563, 1118, 2710, 6552 for 5.0, 7.9, 13.7, 27.3, 66.1 and 160.0 ns; errors -39.1 to +62.1 ps, mean 21.16 ps (the bench's offset); worst 60.2 ps from the mean | no |
-| conversion_error (convert) | 60 ps | tt as above; ff codes 215, 322, 564, 1115, 2709, 6552, worst 217 ps from their mean; ss no result (loop not locked, ready rose twice) | no |
-| power (convert, tt) | 3.0 mW | 2.34 mW | yes |
-| supply_step (tt) | 150 ps | 92970 ps: the stepped conversions lost whole reference cycles | no |
-| test_pad (testmode, 1.0 to 1.5 us after test mode on) | 5 mV | 8.88 (tt), 88.6 (ss), 5.25 (ff) | no |
-| test_relock (testmode) | 2 us | 1.48 (tt), 1.28 (ff), none at ss | no |
+| tap_position (taps, tt without mismatch, `build/h3/taps_tt_c` on f9b9dc1; the 20 mismatch samples were not run) | 40 ps | none: the second injection lay at +2.2 ps, but the third reference edge was not injected (doc/failures.rst, "Down pulse before the first injection") | no |
+| fine_lsb_min (fine, code transitions of the sweep) | 19.53 ps | 20.37 (tt -40 C), 16.02 (tt 125 C), 24.01 (ss -40 C), 15.77 (ss 125 C), 16.34 (ff -40 C), 16.97 (ff 125 C), from `signoff sim` runs of the fine bench at commit 2dd8cd3 (build/h2/fine_*, started 2026-12-21 03:14 to 03:25) | no |
+| fine_lsb_max (fine, same runs) | 29.30 ps | 28.20, 19.17, 26.63, 17.40, 22.72, 19.21 (same order) | yes |
+| convert_typical (convert, tt) | 60 ps | none printed: in `build/h4/convert_tt2` (`signoff sim`, 2026-12-21 03:19, commit 7299b70) only the 27.3 ns start was within 20 ps, because the loop settled with fb 7 to 42 ps after ri. Its codes 205, 324, 561, 1118, 2709, 6555 for 5.0, 7.9, 13.7, 27.3, 66.1 and 160.0 ns err by -5.1 to +37.7 ps, mean 13.02 ps (now the bench's offset), worst 24.7 ps from the mean | no |
+| conversion_error (convert) | 60 ps | none printed. tt as above. ff (`build/h4/convert_ff1`, 03:19, commit 7299b70): no start in lock, the loop rang after a first cycle 5.1 ns fast; its codes 200, 321, 563, 1106, 2704, 6559 err by -311 to +119 ps from the tt offset. ss (`build/h4/convert_ss1`, 02:42, an earlier deck that raised enable 0.2 ns into the run, circuits of 4b8df9e): no start in lock, a skipped injection at 106 ns and a loop that closes 13 to 16 % of its error a cycle | no |
+| power (convert, tt) | 3.0 mW | 2.07 mW (`build/h4/convert_tt2`, from the first start to the end of the run) | yes |
+| supply_step (tt) | 150 ps | none printed: in `build/h4/supply_tt1` (`signoff sim`, 2026-12-21 03:55, commit 008e287) no start was within 20 ps, because the loop settled with fb 30 to 56 ps after ri before the steps. The twin, the +20 mV and the -20 mV conversions of 96.8 ns gave 3966, 3965 and 3966, shifts of -24.4 and 0 ps | no |
+| test_pad (testmode, last reference cycle of 1.5 us in test mode; `build/h3/testmode_tt_c`, `testmode_ss_c`, `testmode_ff_c` on f9b9dc1) | 5 mV | none at any corner: no lock before test mode at tt and ss, and no main run at ff (doc/failures.rst) | no |
+| test_relock (testmode, windows of 1.5 us on and 0.6 us off, same runs) | 2 us | none at any corner, as for test_pad | no |
 | mux_leakage (leak, 125 C) | 1 nA | 0.0104 (tt), 0.0507 (ss), 0.0083 (ff) | yes |
 | logic_bench (Icarus, register level) | 0 | 0 failures | yes |
 | logic_reset (Icarus) | 0 | 0 unknown outputs | yes |
@@ -86,7 +90,9 @@ All figures are schematic, since no block is drawn yet. Unless a row says otherw
 
 Runs of the single-bench targets, all at tt 27 C, made from 16:06 on 2026-12-20 on the committed configuration (xtrtol 3): `make enable-phases` acquired at all three phases, the second start staying inside the 20 ps band 359 to 396 ns after enable, then at a mean of -1.0 to +2.7 ps over its last 10 or 11 injections (cycle gain 0.60 to 0.61); `make slow-start` kept the first start (vctrl from 0.7 V, enable at 60 ns) skipping every other reference cycle while 16 laps went from 74 ns to 66 ns, not yet in the window by 550 ns, and its second start stayed in the band 371 ns after enable, mean +3.1 ps; `make ri-high-start` started the line normally with ri forced high at power-up, since ri fell while enable was low, and after a disable at 538.6 ns, while ri was high after an injection, the second start stayed in the band 371 ns after enable (means +1.9 and +1.1 ps). In all five the figures the sign-off reads (phase_error_ps 370 to 9749 ps) take the last 20 injections, which with 21 cycles still hold the acquisition. The line_speed bench (free ring on the preset's voltage, `signoff sim` on a working copy of the configuration) gave the preset line 17.4 % fast at tt, 17.9 % at ff and 8.9 % slow at ss; the preset bench (`make preset`) gives the settled preset voltages used by the convert bench (1.017 V tt, 1.098 V ss, 0.881 V ff).
 
-CPU time: decks with the logic in d_cosim cost much more than their device count suggests, because ngspice integrates any deck with a code model at a tighter tolerance (see doc/failures.rst); the sign-off configuration sets xtrtol = 3. The whole converter takes about five minutes to set up its netlist before the transient starts; the 1 us convert bench then took 33 minutes at xtrtol 7 on a machine with five other runs (2026-12-20 13:18), and a loop bench of 1.7 us about 17 CPU-minutes at xtrtol 7. In the clean-clone run above, the convert run at tt ran from 14:58 to 16:01 (63 minutes, about 54 CPU-minutes), the last of the runs to end; `make test` took 93 minutes in all, against the 30-minute aim.
+CPU of the whole-converter benches, one thread each, two runs at a time on a machine with a load of about 9 (wall time from ngspice's rusage, CPU about 0.99 of it by `ps`): convert at tt from the preset, 1.25 us, 49.6 minutes (`build/h4/convert_tt2`); convert at ff from its lock voltage, 0.75 us, 32.9 minutes (`build/h4/convert_ff1`); convert at ss, 0.74 us, 31.4 minutes (`build/h4/convert_ss1`); supply_step at tt from its lock voltage, 0.96 us, 39.7 minutes (`build/h4/supply_tt1`), against an aim of 22. That is about 2.4 s of CPU per simulated ns with the set-up included. The aims of 35 minutes at tt and 28 at ss and ff are missed: six conversions need 540 ns from the first start, since the logic re-arms about 47 ns after each stop, a start at lock waits three injections, and the tt run waits for the loop to acquire from the preset.
+
+CPU time: decks with the logic in d_cosim cost much more than their device count suggests, because ngspice integrates any deck with a code model at a tighter tolerance (see doc/failures.rst); the sign-off configuration sets xtrtol = 3. The whole converter takes about five minutes to set up its netlist before the transient starts; the 1 us convert bench then took 33 minutes at xtrtol 7 on a machine with five other runs (2026-12-20 13:18), and a loop bench of 1.7 us about 17 CPU-minutes at xtrtol 7. In the clean-clone run above, the convert run at tt ran from 14:58 to 16:01 (63 minutes, about 54 CPU-minutes), the last of the runs to end; `make test` took 93 minutes in all, against the 30-minute aim. The six fine runs above took 4.6 to 5.9 CPU-minutes each (`/usr/bin/time`, two at a time on a machine with a load of about 8), against about 15 before the lock search ran in one transient. Which taps a sweep crosses depends on where the lock leaves the hits, and the step figures move with it: at ff 125 C the narrowest step was 13.94 ps in a run of the previous commit (cc11087, 03:02) against 16.97 ps here, and at tt -40 C the widest was 27.30 ps against 28.20 ps. The taps and testmode rows above come from single-corner runs (`signoff sim`) of the branch on a machine shared with six other runs. A taps run at tt without mismatch (`build/h3/taps_tt_c`) took 6.2 CPU-minutes: about 2 minutes for the netlist and the four free-ring runs of the lock search, about 2 for the two first-cycle runs of 60 ns and 2.3 for the 107.5 ns main run (1.3 s of CPU per simulated ns). Every loop run also evaluates the unpowered search ring, and every ring run the unpowered loop, because a deck that chose between them with `.if` on a deck parameter stopped with the kit's own parameters undefined. The testmode bench simulates 2.63 us after its start: 40.2 CPU-minutes at tt and 37.6 at ss. At ff the first-cycle run found no second injection, so the run stopped after 1.9 CPU-minutes.
 
 ## Layout of the repository
 

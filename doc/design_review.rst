@@ -160,12 +160,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - P1
      - critical
      - Arming from last_lap itself drops the arm 0.7 ns after ph8 of lap 15, so a fast line waiting at element 0 is never armed.
-     - The arming latch holds the arm until ``sel`` clears, and the start window arms the first cycle after enable.
+     - The arm comes from the ri window (ph0 to ph4 of lap 15) through a replica stage and holds until that window clears, after ri, fb and ``sel`` are all high, so a fast line waiting at element 0 stays armed. The start window arms the first cycle after enable, and the detector's gate stays shut until that first injection.
      - window (line 1 ns fast, and the first cycle after enable)
    * - P2
      - major
      - With ri resting high, the clear of ``sel`` is true for half of every lap, and a starting state taken after ph8 races ``sel``.
-     - The window is a latch from ph8 to ph11 of lap 15, the starting state passes one replica stage and two inverters before ``sel``, and the clear is gated with ``sel``.
+     - ri takes its starting state from its own window (ph0 to ph4 of lap 15), between element 0's two edges of the lap, and ``sel`` comes from a second latch set from ph8 to ph11 only once armed; the clear is gated with ``sel`` and with rib low. The effect on element 0's lap-15 edges has not been measured since this change (``make window-table`` not rerun, listed in ``signoff/pending``).
      - taps (all 16 laps), window
    * - P3
      - major
@@ -180,5 +180,5 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - P5
      - major
      - A 330 ps reset pulse with 3 % pump mismatch settles at about 10 ps.
-     - Detector outputs sized for pulses of about 100 ps; up and down match within 0.1 %.
+     - Detector outputs sized for pulses of about 100 ps; up and down match within 0.26 % at tt and ss and 2.5 % at ff over the control range (pump bench). The steering switches' unequal thresholds need up about 45 ps wider than dn at mid-swing, which three unit loads on the detector's feedback input take up (``doc/failures.rst``). The reset pulse at ss has not been measured since the change.
      - pump, loop (phase_error_ps)

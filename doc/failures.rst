@@ -198,3 +198,7 @@ In the convert run at tt (``build/h4/convert_tt2``, 2026-12-21 03:19) the preset
 Static phase error in the supply_step run
 -----------------------------------------
 In the supply_step run at tt (``build/h4/supply_tt1``, 2026-12-21 03:55, vctrl held at 0.7146 V until enable) the first cycle came 2.1 ns fast, as at ff, and the loop was within 20 ps at 266 ns. It then drifted to fb 30 to 56 ps after ri before the first step, so none of the three starts was scored and no shift_ps was printed. The codes were 3966 (twin), 3965 (+20 mV step) and 3966 (-20 mV step). The fix belongs to the loop's static phase error, as in the convert run at tt.
+
+Settled phase error from the steering switches
+----------------------------------------------
+With the detector's two inputs through equal stages, the loop still settled with fb 50 to 65 ps after ri at tt 27 C (debug run of 2026-12-21 03:58). The detector's flip-flops saw fb 34 to 48 ps after the reference, and at mid-swing the up pulse at the vctrl switch was 127 to 154 ps wide against 93 to 97 ps for dn. The pfet steering switches have their sources near vctrl, so they conduct only while their gate is below about 0.3 V, the bottom sixth of its swing, while the nfet switches conduct above about 1.15 V, so up needs the wider pulse. Two more inverters on the detector's fb input overshot to about -26 ps at tt 27 C and -36 ps at tt 125 C. Three unit loads on fbi gave -9 to +6 ps at tt 27 C over the last six injections (loop run at tt 27 C from 0.76 V, 2026-12-21 04:26); the run at tt 125 C was still settling after 900 ns. The start-up dn pulse of the entry "Down pulse before the first injection" is now kept out by holding the detector's gate shut until the first injection after enable, and the effect of that on the taps bench has not been run.

@@ -87,6 +87,8 @@ let top = v(vdd) - 0.3
 set top = "$&top"
 
 * loop gains first, from the operating point that the nodesets start
+* Each margin takes the phase at the crossing into -180 to 180 degrees. The unwrapped phase can land a turn
+* off where the gain dips sharply below the crossing (the pad's switches at ss gave -373 degrees at 5 MHz).
 * dump node alone, mux off
 alter vdriver ac=0
 ac dec 40 1k 10g
@@ -97,7 +99,7 @@ meas ac f_alone when gain_db=0 fall=1
 let margin_alone = 0
 if f_alone > 0
   meas ac phase_alone find gain_phase at=f_alone
-  let margin_alone = 180 + phase_alone
+  let margin_alone = 180 + phase_alone - 360*floor((phase_alone + 180)/360)
 end
 set margin_alone = "$&margin_alone"
 
@@ -111,7 +113,7 @@ meas ac f_pad when gain_db=0 fall=1
 let margin_pad = 0
 if f_pad > 0
   meas ac phase_pad find gain_phase at=f_pad
-  let margin_pad = 180 + phase_pad
+  let margin_pad = 180 + phase_pad - 360*floor((phase_pad + 180)/360)
 end
 set margin_pad = "$&margin_pad"
 
@@ -127,7 +129,7 @@ meas ac f_replica when gain_db=0 fall=1
 let margin_replica = 0
 if f_replica > 0
   meas ac phase_replica find gain_phase at=f_replica
-  let margin_replica = 180 + phase_replica
+  let margin_replica = 180 + phase_replica - 360*floor((phase_replica + 180)/360)
 end
 echo "margin_alone = $margin_alone"
 echo "margin_pad = $margin_pad"

@@ -7,12 +7,13 @@ zamtofstamp is a single-channel time-to-digital converter IP for an automotive l
  ref ------>| ref_buffer|--> inject |  recycling_line: 8 delay_elements  |--> ph0..ph15
             +-----------+   (sel) ->|  in a twisted ring, tap buffers    |      |
                  |                  +------------------------------------+      |
-                 v   rp (copy)          ^ vbn/vbp          | fb (ph15)          |
+                 v   ri (tap)           ^ vbn/vbp          | fb (ph15)          |
             +---------+   up/dn   +-------------+  vctrl  +-----------+         |
             |   pfd   |---------->| charge_pump |-------->| delay_bias|         |
-            +---------+           | + buffer    |         +-----------+         |
+            +---------+           | + replica   |         +-----------+         |
+                                  | + buffer    |                               |
                                   | + preset    |--vbuf--> test_mux --> atest   |
-                                  +-------------+ loop_filter (20 pF MIM)       |
+                                  +-------------+ loop_filter (15 pF MIM)       |
  start ---> hit_channel (hit_input, 8 saff, sync_select, 10 arbiters) <---------+
  stop  ---> hit_channel                                  |  q[7:0], f[9:0], hit
                                                          v
@@ -43,6 +44,8 @@ More targets run single benches outside the sign-off. Their results are recorded
 | `make slow-start` | the loop bench at tt from a line slowed to vctrl = 0.7 V and enabled at once, without the preset |
 | `make enable-phases` | the loop bench at tt with its second start at three more phases of the reference |
 | `make ri-high-start` | the loop bench at tt with the ri flip-flop powered up high, and again with the first disable while ri is high after an injection |
+| `make testmode-pad-low` | the testmode bench at tt, ss and ff with the pad starting at vss, the rail the sign-off run does not enter from |
+| `make taps-samples` | the taps row's 20 mismatch samples at tt, two runs at a time |
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows of the specification stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
@@ -58,6 +61,21 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | atest | analog | test pad |
 | code[15:0] | output | result in LSB of 24.414 ps |
 | ready, overflow | output | result valid, no stop within 32 reference cycles |
+
+## Loop core at the six pairs
+
+The block benches below show the loop core before any loop run. The ring table is ``make ring`` of 2026-12-20 20:32 (the element has not changed since), and the gain table is ``make gain-table`` of 2026-12-21 02:31 on the replica-leg pump. ``make window-table`` has not been run since the injection window was rebuilt.
+
+| Pair | Lock vctrl (V) | K_T (ns/V) | S | Icp at lock (uA) | up against dn (%) | G |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt -40 C | 0.737 | 238 | 0.18 | 25.2 | 0.04 | 0.40 |
+| tt 125 C | 0.696 | 149 | 0.18 | 38.2 | 0.05 | 0.38 |
+| ss -40 C | 0.805 | 130 | -0.92 | 21.1 | 0.02 | 0.16 |
+| ss 125 C | 0.785 | 62 | -0.81 | 35.5 | 0.03 | 0.13 |
+| ff -40 C | 0.728 | 327 | 1.24 | 37.4 | 0.04 | 0.91 |
+| ff 125 C | 0.675 | 225 | 1.02 | 50.2 | 0.06 | 0.84 |
+
+G = Icp K_T / C with the 15 pF filter (16.9 pF at ss, 13.4 pF at ff). The spread of K_T sets the spread of G, so we hold G under 1 at ff and the ss loop closes only 13 to 16 % of its error a cycle. The pump bench (``signoff sim signoff/zamtofstamp.toml pump --corner CORNER``, 2026-12-21 03:16 to 03:27) gives phase margins of 73 (tt), 66.5 (ss) and 76 degrees (ff) for the worst of the dump buffer alone, with the pad being precharged, and the replica loop.
 
 ## Results
 

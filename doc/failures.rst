@@ -177,7 +177,7 @@ A reference edge before the window gave a fixed up pulse from sel to ph15, about
 
 Pump bench reading a loop gain from another operating point
 -----------------------------------------------------------
-At ff the pump bench gave no phase margin (2026-12-21 02:55): after its DC sweep the operating point for the AC analyses was found by source stepping and landed on another solution, where the replica loop's phase ran to -540 degrees. The AC analyses now run first, from the operating point that the nodesets start, with nodesets on both amplifiers' outputs.
+At ff the pump bench gave no phase margin (2026-12-21 02:55): after its DC sweep the operating point for the AC analyses was found by source stepping and landed on another solution, where the replica loop's phase ran to -540 degrees. The AC analyses now run first, from the operating point that the nodesets start, with nodesets on both amplifiers' outputs. In the clean-clone run of 2026-12-21 04:38 the pad-precharge loop at ss then crossed unity at 5 MHz with an unwrapped phase of -373 degrees, a turn off after a sharp dip in the gain below the crossing, so no margin was printed. Each margin now takes the phase at the crossing into -180 to 180 degrees (167 degrees for that loop, pump run at ss of 05:05).
 
 Corner-dependent start and ``.if``
 ----------------------------------

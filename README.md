@@ -79,38 +79,42 @@ G = Icp K_T / C with the 15 pF filter (16.9 pF at ss, 13.4 pF at ff). The spread
 
 ## Results
 
-All figures are schematic, since no block is drawn yet. Unless a row says otherwise they come from one run of `.ci/run` on a clean clone with an empty HOME, started 2026-12-20 14:31 on commit 073e1a1 (8 cores, `signoff run -j 10`); it ended with SIGNOFF OPEN and exit 0 after 93 minutes. Two more whole-converter runs shared the machine with it for its first hour. The only changes since that run to what is simulated are the offset constant of the convert bench, set to the mean error of its six codes at tt, which moves no code, and one node voltage that the convert deck saved but no measure read. Rows that are not met stand in `signoff/pending` with their reasons.
+All figures are schematic, since no block is drawn yet. Unless a row says otherwise they come from one run of `.ci/run` on a clean clone of commit 884f2a6 with an empty HOME, started 2026-12-21 04:38 (8 cores, `signoff run -j 8`). The pump bench was then changed to take each loop's phase at the crossing into -180 to 180 degrees, because at ss the unwrapped phase of the pad-precharge loop landed a turn off (-373 degrees at 5 MHz) and that run printed no margin; the pump figures below are from `signoff sim` runs of the changed bench (ss at 05:05; at tt and ff every phase already lay inside that range, so their figures are those of the clean-clone run). Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Met |
 | --- | --- | --- | --- |
-| lock_time (loop, three corners at -40 C and 125 C) | 2.0 us | none: the first start (250 ns from power-up) settles at no corner; at tt the second start settled within about 15 ps 320 to 370 ns after enable; ss does not reach the window | no |
-| static_phase_error (loop) | 20 ps | 217 ps (tt -40 C), 409 ps (tt 125 C): the last 20 injections still hold the acquisition; the settled ones at tt read -11 to +15 ps | no |
-| loop_stability (loop) | 1.0 | 1.19 (tt -40 C), 1.55 (tt 125 C), 2.07 (ff -40 C), 2.44 (ff 125 C), none at ss | no |
-| pump_stability (pump) | 60 deg | 92.3 (tt), 94.8 (ss), 95.2 (ff) | yes |
-| tap_position (taps, tt without mismatch, `build/h3/taps_tt_c` on f9b9dc1; the 20 mismatch samples were not run) | 40 ps | none: the second injection lay at +2.2 ps, but the third reference edge was not injected (doc/failures.rst, "Down pulse before the first injection") | no |
-| fine_lsb_min (fine, code transitions of the sweep) | 19.53 ps | 20.37 (tt -40 C), 16.02 (tt 125 C), 24.01 (ss -40 C), 15.77 (ss 125 C), 16.34 (ff -40 C), 16.97 (ff 125 C), from `signoff sim` runs of the fine bench at commit 2dd8cd3 (build/h2/fine_*, started 2026-12-21 03:14 to 03:25) | no |
-| fine_lsb_max (fine, same runs) | 29.30 ps | 28.20, 19.17, 26.63, 17.40, 22.72, 19.21 (same order) | yes |
-| convert_typical (convert, tt) | 60 ps | none printed: in `build/h4/convert_tt2` (`signoff sim`, 2026-12-21 03:19, commit 7299b70) only the 27.3 ns start was within 20 ps, because the loop settled with fb 7 to 42 ps after ri. Its codes 205, 324, 561, 1118, 2709, 6555 for 5.0, 7.9, 13.7, 27.3, 66.1 and 160.0 ns err by -5.1 to +37.7 ps, mean 13.02 ps (now the bench's offset), worst 24.7 ps from the mean | no |
-| conversion_error (convert) | 60 ps | none printed. tt as above. ff (`build/h4/convert_ff1`, 03:19, commit 7299b70): no start in lock, the loop rang after a first cycle 5.1 ns fast; its codes 200, 321, 563, 1106, 2704, 6559 err by -311 to +119 ps from the tt offset. ss (`build/h4/convert_ss1`, 02:42, an earlier deck that raised enable 0.2 ns into the run, circuits of 4b8df9e): no start in lock, a skipped injection at 106 ns and a loop that closes 13 to 16 % of its error a cycle | no |
-| power (convert, tt) | 3.0 mW | 2.07 mW (`build/h4/convert_tt2`, from the first start to the end of the run) | yes |
-| supply_step (tt) | 150 ps | none printed: in `build/h4/supply_tt1` (`signoff sim`, 2026-12-21 03:55, commit 008e287) no start was within 20 ps, because the loop settled with fb 30 to 56 ps after ri before the steps. The twin, the +20 mV and the -20 mV conversions of 96.8 ns gave 3966, 3965 and 3966, shifts of -24.4 and 0 ps | no |
-| test_pad (testmode, last reference cycle of 1.5 us in test mode; `build/h3/testmode_tt_c`, `testmode_ss_c`, `testmode_ff_c` on f9b9dc1) | 5 mV | none at any corner: no lock before test mode at tt and ss, and no main run at ff (doc/failures.rst) | no |
-| test_relock (testmode, windows of 1.5 us on and 0.6 us off, same runs) | 2 us | none at any corner, as for test_pad | no |
-| mux_leakage (leak, 125 C) | 1 nA | 0.0104 (tt), 0.0507 (ss), 0.0083 (ff) | yes |
+| lock_time (loop, three corners at -40 C and 125 C) | 2.0 us | tt 125 C 0.731 us (both starts); tt -40 C first start 0.706 us, second start left the band at its end; no lock shown at ss (14 to 19 % of the error closed a cycle) or ff (settled error scattering by up to 70 ps) | no |
+| static_phase_error (loop) | 20 ps | 1.50 ps at tt 125 C; none where a start shows no lock | no |
+| loop_stability (loop) | 1.0 | 0.53 (tt -40 C), 0.49 (tt 125 C), 0.19 (ss -40 C), 0.14 (ss 125 C), 0.76 (ff -40 C), 2.06 (ff 125 C, two pairs at the start) | no |
+| pump_stability (pump) | 60 deg | 73.0 (tt), 66.5 (ss), 76.3 (ff), the replica loop the worst at each | yes |
+| tap_position (taps, 20 mismatch samples, tt) | 40 ps | none: no sample showed a cycle whose two injections lie within 20 ps | no |
+| fine_lsb_min (fine) | 19.53 ps | 20.37 (tt -40 C), 16.02 (tt 125 C), 24.01 (ss -40 C), 15.77 (ss 125 C), 16.34 (ff -40 C), 16.97 (ff 125 C) | no |
+| fine_lsb_max (fine) | 29.30 ps | 28.20, 19.17, 26.63, 17.40, 22.72, 19.21 (same order) | yes |
+| convert_typical (convert, tt) | 60 ps | none: one of six conversions started in a cycle in lock (66.1 ns, code 2710, 49.1 ps from the 13.02 ps offset); codes 206, 325, 561, 1118, 2710, 6552 | no |
+| conversion_error (convert) | 60 ps | none at any corner; raw errors -52.1 to +49.1 ps (tt), -27.3 to +73.5 ps (ss), -124.9 to +128.4 ps (ff), all from starts out of lock | no |
+| power (convert, tt) | 3.0 mW | 2.01 mW | yes |
+| supply_step (tt) | 150 ps | none: no conversion started in lock; codes 3969, 3967 and 3969 | no |
+| test_pad (testmode) | 5 mV | none: no lock shown before test mode at any corner | no |
+| test_relock (testmode) | 2 us | none, as for test_pad | no |
+| mux_leakage (leak, 125 C) | 1 nA | 0.598 (tt), 0.077 (ss), 0.079 (ff) | yes |
 | logic_bench (Icarus, register level) | 0 | 0 failures | yes |
 | logic_reset (Icarus) | 0 | 0 unknown outputs | yes |
-| flow_violations (OpenROAD, sky130hd) | 0 | 0 | yes |
-| setup_slack (slow and fast corners, 5 % derate) | 0 ns | -2.33 ns (slow) | no |
-| hold_slack | 0 ns | 0.11 ns | yes |
-| logic_power (flow, default activity, 320 MHz) | 3.0 mW | 2.94 mW | yes |
-| total_power_mw (goal) | 3.0 mW | 5.27 mW (2.33 analog, 2.94 logic) | no |
+| flow_violations, setup_slack, hold_slack, logic_power (flow) | | 0 violations, setup slack -2.33 ns (slow), logic power 2.94 mW | setup_slack no |
+| total_power_mw (goal) | 3.0 mW | 4.94 mW (2.01 analog, 2.94 logic) | no |
 | model_agreement, model_dnl, model_precision | | no model yet | no |
 
-Runs of the single-bench targets, all at tt 27 C, made from 16:06 on 2026-12-20 on the committed configuration (xtrtol 3): `make enable-phases` acquired at all three phases, the second start staying inside the 20 ps band 359 to 396 ns after enable, then at a mean of -1.0 to +2.7 ps over its last 10 or 11 injections (cycle gain 0.60 to 0.61); `make slow-start` kept the first start (vctrl from 0.7 V, enable at 60 ns) skipping every other reference cycle while 16 laps went from 74 ns to 66 ns, not yet in the window by 550 ns, and its second start stayed in the band 371 ns after enable, mean +3.1 ps; `make ri-high-start` started the line normally with ri forced high at power-up, since ri fell while enable was low, and after a disable at 538.6 ns, while ri was high after an injection, the second start stayed in the band 371 ns after enable (means +1.9 and +1.1 ps). In all five the figures the sign-off reads (phase_error_ps 370 to 9749 ps) take the last 20 injections, which with 21 cycles still hold the acquisition. The line_speed bench (free ring on the preset's voltage, `signoff sim` on a working copy of the configuration) gave the preset line 17.4 % fast at tt, 17.9 % at ff and 8.9 % slow at ss; the preset bench (`make preset`) gives the settled preset voltages used by the convert bench (1.017 V tt, 1.098 V ss, 0.881 V ff).
+CPU time, one thread a run, taken as the wall time of each run in that clean-clone run, where eight single-threaded runs shared the eight cores (`make test` took 97 minutes, 647 CPU-minutes in all, against the 60 minutes and 400 CPU-minutes that CI aims at):
 
-CPU of the whole-converter benches, one thread each, two runs at a time on a machine with a load of about 9 (wall time from ngspice's rusage, CPU about 0.99 of it by `ps`): convert at tt from the preset, 1.25 us, 49.6 minutes (`build/h4/convert_tt2`); convert at ff from its lock voltage, 0.75 us, 32.9 minutes (`build/h4/convert_ff1`); convert at ss, 0.74 us, 31.4 minutes (`build/h4/convert_ss1`); supply_step at tt from its lock voltage, 0.96 us, 39.7 minutes (`build/h4/supply_tt1`), against an aim of 22. That is about 2.4 s of CPU per simulated ns with the set-up included. The aims of 35 minutes at tt and 28 at ss and ff are missed: six conversions need 540 ns from the first start, since the logic re-arms about 47 ns after each stop, a start at lock waits three injections, and the tt run waits for the loop to acquire from the preset.
-
-CPU time: decks with the logic in d_cosim cost much more than their device count suggests, because ngspice integrates any deck with a code model at a tighter tolerance (see doc/failures.rst); the sign-off configuration sets xtrtol = 3. The whole converter takes about five minutes to set up its netlist before the transient starts; the 1 us convert bench then took 33 minutes at xtrtol 7 on a machine with five other runs (2026-12-20 13:18), and a loop bench of 1.7 us about 17 CPU-minutes at xtrtol 7. In the clean-clone run above, the convert run at tt ran from 14:58 to 16:01 (63 minutes, about 54 CPU-minutes), the last of the runs to end; `make test` took 93 minutes in all, against the 30-minute aim. The six fine runs above took 4.6 to 5.9 CPU-minutes each (`/usr/bin/time`, two at a time on a machine with a load of about 8), against about 15 before the lock search ran in one transient. Which taps a sweep crosses depends on where the lock leaves the hits, and the step figures move with it: at ff 125 C the narrowest step was 13.94 ps in a run of the previous commit (cc11087, 03:02) against 16.97 ps here, and at tt -40 C the widest was 27.30 ps against 28.20 ps. The taps and testmode rows above come from single-corner runs (`signoff sim`) of the branch on a machine shared with six other runs. A taps run at tt without mismatch (`build/h3/taps_tt_c`) took 6.2 CPU-minutes: about 2 minutes for the netlist and the four free-ring runs of the lock search, about 2 for the two first-cycle runs of 60 ns and 2.3 for the 107.5 ns main run (1.3 s of CPU per simulated ns). Every loop run also evaluates the unpowered search ring, and every ring run the unpowered loop, because a deck that chose between them with `.if` on a deck parameter stopped with the kit's own parameters undefined. The testmode bench simulates 2.63 us after its start: 40.2 CPU-minutes at tt and 37.6 at ss. At ff the first-cycle run found no second injection, so the run stopped after 1.9 CPU-minutes.
+| Bench | Runs | Minutes a run | Minutes in all |
+| --- | --- | --- | --- |
+| loop | 6 | 25 to 43 | 189 |
+| taps | 20 | about 6 | 123 |
+| testmode | 3 | 38 to 45 | 122 |
+| convert | 3 | 30 (ss), 32 (ff), 51 (tt) | 113 |
+| supply_step | 1 | 41 | 41 |
+| fine | 6 | about 5 | 29 |
+| pump | 3 | 3 to 5 | 10 |
+| leak | 3 | under 1 | 1 |
 
 ## Layout of the repository
 

@@ -1,7 +1,7 @@
-* pfd: phase detector on the window-gated feedback and reference copy, with a short designed overlap
+* pfd: phase detector on the window-gated feedback and injected reference, with a short designed overlap
 .subckt pfd rp_tap ph15b fbi sel selq stq rirb ref_late enable up upb dn dnb vdd vss
 
-* fb reaches this block through the line's unit inverter on ph15 (ph15b); the copy gets the same two inverters
+* fb reaches this block through the line's unit inverter on ph15 (ph15b); ri's tap gets the same two inverters
 xrpa rp_tap rpb vdd vss cmos_inv
 xrpi rpb rpi vdd vss cmos_inv
 xfbi ph15b fbi vdd vss cmos_inv
@@ -47,7 +47,7 @@ xk2 kill1 kill2 vdd vss cmos_inv wn=0.84 wp=2.52
 xk3 kill2 killb vdd vss cmos_inv wn=2.52 wp=2.52
 
 * outputs; up also carries the late pulse (xb or lpb low)
-xua upq killb blockb ua vdd vss cmos_nand3 wn=2.52 wp=2.52     $ block also ends an up already set by a reference copy that
+xua upq killb blockb ua vdd vss cmos_nand3 wn=2.52 wp=2.52     $ block also ends an up already set by a reference edge that
 xda dnq killb blockb da vdd vss cmos_nand3 wn=2.52 wp=2.52     $ passed while the late flag saw the ri flip-flop unarmed
 xuo ua xb lpb uo vdd vss cmos_nand3 wn=2.52 wp=2.52
 

@@ -1,10 +1,30 @@
 * pump_core: steering pairs of the charge pump, its up and down sources and their replica leg
-* ratio sets Icp as a multiple of the line's bias current (the 9 um / 0.5 um vbn diode in delay_bias).
-.subckt pump_core up upb dn dnb vctrl dump nbias rep vbn vdd vss ratio=1.35
+* ratio sets the line-tracking part of Icp as a multiple of the line's bias current (the 9 um / 0.5 um vbn diode
+* in delay_bias). The corner sense adds a current that is large where the transistors are slow.
+.subckt pump_core up upb dn dnb vctrl dump nbias rep vbn vdd vss ratio=0.8
 
 * reference from the line's bias, with a resistor floor
-xmref pbias vbn vss vss sky130_fd_pr__nfet_01v8_lvt w={ratio} l=0.5 ad={ratio*0.29} as={ratio*0.29} pd={2*ratio+0.58} ps={2*ratio+0.58}   $ ratio/9 of the vbn diode, times 4 in the up mirror
-xrfloor pbias vss vss sky130_fd_pr__res_high_po_0p35 l=600                                    $ 2 to 3 uA, keeps the pump alive with vbn at 0
+xmref pbias vbn vss vss sky130_fd_pr__nfet_01v8_lvt w={ratio} l=0.5 ad={ratio*0.29} as={ratio*0.29} pd={2*ratio+0.58} ps={2*ratio+0.58}   $ ratio/9 of the vbn diode, times 4 in the up mirror; sets G at ff, where the corner sense gives nothing
+xrfloor pbias vss vss sky130_fd_pr__res_high_po_0p35 l=880                                    $ about 1 uA, keeps the pump alive with vbn at 0
+
+* corner sense
+* The sense compares a copy of the line current with what a short LVT device draws when biased from a long
+* regular diode at a quarter of that current. The short device draws about 2 times the diode current at tt,
+* 1 at ss and 4 to 5 at ff, so the difference flows at tt and ss and is cut off at ff. The line's K_T falls
+* at ss, where the element's unstarved delay takes most of the lap, and this current makes up for it.
+xmc pc vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.5 ad=0.653 as=0.653 pd=5.08 ps=5.08         $ a quarter of the vbn diode
+xpc pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ long, for mirror accuracy at a few uA
+xpr dr pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ same as xpc
+xdr dr dr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                     $ long regular channel, little short-channel spread
+xol px dr vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ short LVT channel for the widest corner spread against xdr
+xpx px px vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ holds xol's drain near 1 V as in its sizing
+xpxo sense px vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ same as xpx
+xcw sense pc wc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58           $ cascode, so the line copy does not grow as sense rises and the cut-off at ff stays sharp
+xmw wc vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78         $ 0.51 of the line current; from a search over the six corner and temperature pairs
+xdp sense sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ regular threshold, so it does not leak once cut off at ff, 125 C
+xpe ne sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                  $ same as xdp
+xdn ne ne vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ long, for mirror accuracy
+xme pbias ne vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ twice xdn, times 4 in the up mirror; from the same search
 xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58      $ low overdrive, the up source has 0.3 V at the top of the range
 
 * up source, four times the diode
@@ -49,4 +69,10 @@ cw_rsdn rsdn vss 2f
 cw_rep rep vss 2f
 cw_pbias pbias vss 1f
 cw_nbias nbias vss 1f
+cw_pc pc vss 1f
+cw_dr dr vss 1f
+cw_px px vss 1f
+cw_sense sense vss 1f
+cw_wc wc vss 1f
+cw_ne ne vss 1f
 .ends

@@ -152,7 +152,10 @@ if $found = 1
 end
 
 * pump at rest at the lock voltage, then the steered up and down currents with the buffer's state held
+* The free line is stopped first. With it in the circuit the operating point failed at tt, 27 C, and ngspice
+* fell back on a transient one that left the pump's replica loop unsettled (up and down 15 % apart).
 if $found = 2
+  alter vring dc = 0
   alter vpump dc = $vlock
   op
   let rest_drive = v(xpump.ndrive)

@@ -22,12 +22,19 @@ xst clr vdd enable stq stqb vdd vss dffr
 xgo aq stqb gob vdd vss cmos_nor2 wn=0.84 wp=1.68
 xgo2 gob go vdd vss cmos_inv
 
-* arming: the same gate and replica as ri and one inverter, so the flip-flops are released only after ri has
-* taken its starting state, and let go only after go has fallen, so the state cannot return to ri. A reference
+* arming: the same gates and two replicas as ri and one inverter, so the flip-flops are released only after ri
+* has taken its starting state, and let go only after go has fallen, so the state cannot return to ri. A reference
 * edge before the arming is flagged late by the detector.
-xaa gob vss aa vdd vss cmos_nor2 wn=0.84 wp=1.68
-xaab go vss aab vdd vss cmos_nor2 wn=0.84 wp=1.68
-xa1 aa aab vss vdd vss vdd a1 a1b vbn vbp vdd vss delay_element
+xaa gob vss aan vdd vss cmos_nor2 wn=0.84 wp=1.68
+xaab go vss aabn vdd vss cmos_nor2 wn=0.84 wp=1.68
+xaa2 aan aa vdd vss cmos_inv wn=0.84 wp=1.68
+xaab2 aabn aab vdd vss cmos_inv wn=0.84 wp=1.68
+xa0 aa aab vss vdd vss vdd a0 a0b vbn vbp vdd vss delay_element
+xa0l a0 a0l vdd vss tap_buffer                      $ tap buffer and unit inverter, as on a line node
+xa0bl a0b a0bl vdd vss tap_buffer
+xa0i a0l a0li vdd vss cmos_inv
+xa0bi a0bl a0bli vdd vss cmos_inv
+xa1 a0 a0b vss vdd vss vdd a1 a1b vbn vbp vdd vss delay_element
 xam a1b notarmed vdd vss cmos_inv wn=0.84 wp=1.68
 xamb a1 a1m vdd vss cmos_inv wn=0.84 wp=1.68          $ the same load on a1
 xarm notarmed armed vdd vss cmos_inv
@@ -37,9 +44,21 @@ xrrb notarmed enb rirb vdd vss cmos_nor2 wn=0.84 wp=1.68
 
 * reference edge: ri and rib rest high, take the starting state (ri low) from go, and flip on the reference
 xri ref_int vdd rirb riq riqb vdd vss dffr
-xra gob riq ra vdd vss cmos_nor2 wn=0.84 wp=1.68
-xrab riqb vss rab vdd vss cmos_nor2 wn=0.84 wp=1.68
-xrep ra rab vss vdd vss vdd ri rib vbn vbp vdd vss delay_element
+
+* ri's element is driven by another element, whose outputs carry a line node's loads, so that ri rises the way
+* fb does, led by rib. Driven straight from the gates, ri rose to mid-rail in 90 ps on the charge of the
+* starving node and then crawled while the keeper held it against rib, so its tap switched 50 ps later after
+* ri's mid-rail crossing than ph15 after fb's at tt -40 C (20 ps at ff), and the loop settled fb that much late.
+xra gob riq ran vdd vss cmos_nor2 wn=0.84 wp=1.68
+xrab riqb vss rabn vdd vss cmos_nor2 wn=0.84 wp=1.68
+xra2 ran ra vdd vss cmos_inv wn=0.84 wp=1.68
+xrab2 rabn rab vdd vss cmos_inv wn=0.84 wp=1.68
+xr0 ra rab vss vdd vss vdd r0 r0b vbn vbp vdd vss delay_element
+xr0l r0 r0l vdd vss tap_buffer                      $ tap buffer and unit inverter, as on a line node
+xr0bl r0b r0bl vdd vss tap_buffer
+xr0i r0l r0li vdd vss cmos_inv
+xr0bi r0bl r0bli vdd vss cmos_inv
+xrep r0 r0b vss vdd vss vdd ri rib vbn vbp vdd vss delay_element
 xrt ri rp_tap vdd vss tap_buffer                    $ ri carries fb's load, element 0 and a tap buffer, whose output is the
 *                                                     detector's reference, as ph15's tap buffer on fb is its feedback
 xrtb rib rib_tap vdd vss tap_buffer                 $ the same on rib
@@ -53,7 +72,7 @@ xsqb selq clrb enable selqb vdd vss cmos_nand3
 xgs selq stqb gsb vdd vss cmos_nor2 wn=0.84 wp=1.68
 xgs2 gsb gs vdd vss cmos_inv
 
-* sel path: the same gate and replica as ri and then two inverters
+* sel path: the same gate and replica as ri's last element, then two inverters
 xsa gsb vss sa vdd vss cmos_nor2 wn=0.84 wp=1.68
 xsab gs vss sab vdd vss cmos_nor2 wn=0.84 wp=1.68
 xs1 sa sab vss vdd vss vdd s1 s1b vbn vbp vdd vss delay_element

@@ -1,4 +1,4 @@
-* pfd: phase detector on the window-gated feedback and injected reference, with a short designed overlap
+* pfd: phase detector on the window-gated feedback and injected reference, with make-before-break pump drive
 .subckt pfd rp_tap ph15b fbi sel selq stq rirb ref_late enable up upb dn dnb vdd vss
 
 * fb reaches this block through the line's unit inverter on ph15 (ph15b); ri's tap gets the same two inverters
@@ -24,15 +24,6 @@ xgf2 fbn fbg vdd vss cmos_inv
 xwg sd2 stq wgb vdd vss cmos_nand2
 xwg2 wgb wg vdd vss cmos_inv
 
-* three unit loads on fbi, so fb reaches the gates later than ri
-* At lock the pump needs up about 45 ps wider than dn at mid-swing, because the pfet steering switches, with
-* their sources near vctrl, conduct only in the bottom sixth of their gate swing and the nfet switches above
-* about 60 %. With the paths equal the loop settled with fb 50 to 65 ps behind ri at tt 27 C, with two more
-* inverters on fb about 26 ps ahead, and with these loads within 10 ps (loop runs of 2026-12-21 04:00 to 04:45).
-xfd1 fbi fl1 vdd vss cmos_inv
-xfd2 fbi fl2 vdd vss cmos_inv
-xfd3 fbi fl3 vdd vss cmos_inv
-
 * state flip-flops, out of reset from selq (a replica stage before sel) until sel has cleared
 xw1 selq sel wn1 vdd vss cmos_nor2
 xw2 wn1 wo vdd vss cmos_inv
@@ -41,22 +32,45 @@ xw4 wn2 wrb vdd vss cmos_inv wn=0.84 wp=1.68
 xfu rp vdd wrb upq upqb vdd vss dffr
 xfd fbg vdd wrb dnq dnqb vdd vss dffr
 
-* overlap: once both are set, killb ends both outputs; two inverters give the later output time to rise
+* overlap: once both are set, killb ends both outputs six stages later
+* With two stages the overlap was about 100 ps and the up switch's gate got only to 0.1 to 0.3 V before it was
+* released, so the pump's balance point moved with the switch threshold.
 xk upq dnq kill1 vdd vss cmos_nand2 wn=1.68 wp=0.84
 xk2 kill1 kill2 vdd vss cmos_inv wn=0.84 wp=2.52
-xk3 kill2 killb vdd vss cmos_inv wn=2.52 wp=2.52
+xkd1 kill2 kd1 vdd vss cmos_inv
+xkd2 kd1 kd2 vdd vss cmos_inv
+xkd3 kd2 kd3 vdd vss cmos_inv
+xkd4 kd3 kd4 vdd vss cmos_inv
+xk3 kd4 killb vdd vss cmos_inv wn=2.52 wp=2.52
 
-* outputs; up also carries the late pulse (xb or lpb low)
+* pulses, one nand3 on each side
 xua upq killb blockb ua vdd vss cmos_nand3 wn=2.52 wp=2.52     $ block also ends an up already set by a reference edge that
 xda dnq killb blockb da vdd vss cmos_nand3 wn=2.52 wp=2.52     $ passed while the late flag saw the ri flip-flop unarmed
-xuo ua xb lpb uo vdd vss cmos_nand3 wn=2.52 wp=2.52
 
-* drivers: on both sides the switch to vctrl turns first and the switch to the dump node one stage later, so
-* the two pairs start and end alike; sized for the 10 um pfet and 4 um nfet switches
-xub uo upb vdd vss cmos_inv wn=2.52 wp=5.04
-xuu upb up vdd vss cmos_inv wn=2.52 wp=5.04
-xdd da dn vdd vss cmos_inv wn=1.68 wp=3.36
-xdb dn dnb vdd vss cmos_inv wn=1.26 wp=2.52
+* two-stage copies of both pulses, every node with the same loads
+xuc1 ua uc1 vdd vss cmos_inv wn=0.84 wp=1.68             $ drives the next stage and a dump driver's input
+xuc2 uc1 uc2 vdd vss cmos_inv wn=0.84 wp=1.68
+xdc1 da dc1 vdd vss cmos_inv wn=0.84 wp=1.68
+xdc2 dc1 dc2 vdd vss cmos_inv wn=0.84 wp=1.68
+xucl uc1 vdd ucl vdd vss cmos_nand2 wn=1.26 wp=2.52      $ dn's dump driver, as a load
+xdcl dc2 vdd dcl vdd vss cmos_nand2 wn=2.52 wp=5.04      $ up's dump driver, as a load
+
+* vctrl switches, on from the pulse until its copy has ended
+* Each pump pair switches make-before-break at both edges: the dump switch is off only from the copy's start
+* to the pulse's end, one stage inside the vctrl switch's time at either end. When the vctrl switch was turned
+* off first, its source node floated and most of its channel charge went to vctrl, about 1 fC of net down
+* charge a cycle, which held fb 35 to 50 ps behind ri at lock with ideal input edges.
+xuo ua uc2 xlb uo vdd vss cmos_nand3 wn=2.52 wp=2.52     $ up also carries the late pulse (xlb low)
+xub uo upb vdd vss cmos_inv wn=2.52 wp=5.04              $ the 10 um pfet switch
+xdo da dc2 vdd dn vdd vss cmos_nand3 wn=2.52 wp=2.52     $ the 4 um nfet switch, the same gate as up's
+
+* dump switches
+xuu uc2 xlb up vdd vss cmos_nand2 wn=2.52 wp=5.04        $ dump pfet switch and its dummy
+xdb dc1 vdd dnb vdd vss cmos_nand2 wn=1.26 wp=2.52       $ dump nfet switch and its dummy
+
+* late and fixed pulses
+xlb1 xb lpb xlbn vdd vss cmos_nand2
+xlb2 xlbn xlb vdd vss cmos_inv wn=0.84 wp=1.68           $ two gate inputs
 
 * a reference edge that came while the ri flip-flop was still held in reset is flagged late
 xlr rirb rirbn vdd vss cmos_inv
@@ -87,5 +101,7 @@ cw6 dn vss 2f
 cw7 upb vss 2f
 cw8 dnb vss 2f
 cw9 uo vss 0.5f
+cw12 xlb vss 0.5f
 cw10 lpb vss 0.5f
+cw11 rpb vss 3f                $ as ph15b
 .ends

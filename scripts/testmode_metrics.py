@@ -12,12 +12,14 @@ WINDOW_NAMES = {"lock": "before test mode", "on": "test mode on", "off": "test m
 
 
 def stretches(time, test_mode, start, level):
-    """Windows from the enable edge to test mode on, on to off, and off to the end: (kind, start, stop)."""
+    """Windows from the enable edge to test mode on, on to off, and off to the end: (kind, start, stop).
+
+    The bench ends its run where a window shows no lock, so test mode may switch on alone or not at all."""
     edges = sorted([(edge, "on") for edge in crossings(time, test_mode, level)] +
                    [(edge, "off") for edge in crossings(time, test_mode, level, rising=False)])
     kinds = [kind for _, kind in edges]
-    if kinds != ["on", "off"]:
-        raise ValueError(f"test mode switches {', '.join(kinds) or 'never'}, expected on and off")
+    if kinds not in ([], ["on"], ["on", "off"]):
+        raise ValueError(f"test mode switches {', '.join(kinds)}, expected on and then off")
     marks = [(start, "lock")] + edges + [(time[-1], "end")]
     return [(kind, begin, stop) for (begin, kind), (stop, _) in zip(marks, marks[1:])]
 
@@ -49,14 +51,18 @@ def measure(columns, vdd):
                               starts[0][0], starts[0][1])
     notes, relocks, figures = [], {}, {}
     pad = None
-    for kind, begin, stop in stretches(time, columns["v(test_mode)"], starts[0][0], level):
+    windows_run = stretches(time, columns["v(test_mode)"], starts[0][0], level)
+    for kind, begin, stop in windows_run:
         inside = [(when, error) for when, error in errors if begin <= when < stop]
         first = lock_index(inside)
         name = WINDOW_NAMES[kind]
         if first is None:
             notes.append(f"{name} at {begin * 1e9:.1f} ns: no lock within its {len(inside)} injections")
             if kind == "lock":
-                notes.append("no figure: test mode was entered before a shown lock")
+                if len(windows_run) == 1:
+                    notes.append("no figure: the run ended before a shown lock, with test mode never entered")
+                else:
+                    notes.append("no figure: test mode was entered before a shown lock")
                 return figures, notes
             relocks[kind] = None
             continue
@@ -76,7 +82,7 @@ def measure(columns, vdd):
             pad = pad_error(time, columns["v(atest)"], columns["v(vctrl)"], *read)
             notes.append(f"pad within {pad * 1e3:.2f} mV of vctrl over the last reference cycle before "
                          f"{stop * 1e9:.1f} ns")
-    if all(relock is not None for relock in relocks.values()):
+    if len(relocks) == 2 and all(relock is not None for relock in relocks.values()):
         figures["relock_us"] = max(relocks.values()) * 1e6
         figures["pad_error_mv"] = pad * 1e3
     else:

@@ -165,3 +165,30 @@ def test_test_mode_switched_twice_on_fails():
                             for t, v in zip(data["time"], data["v(test_mode)"])]
     with pytest.raises(ValueError):
         testmode_metrics.measure(data, 1.8)
+
+
+def cut_at(data, stop):
+    return {name: [value for t, value in zip(data["time"], values) if t <= stop] for name, values in data.items()}
+
+
+def test_run_ended_in_test_mode_gives_no_figure():
+    # the bench ends its run when the window after test mode on shows no relock, so test mode never falls
+    data = cut_at(build_columns(errors_with([(LOCK + ON - 2, 40 * PS)]), []), mode_edges()[1] - 1e-9)
+    figures, notes = testmode_metrics.measure(data, 1.8)
+    assert figures == {}
+    assert any("test mode on" in note and "no lock" in note for note in notes)
+    assert any("not printed" in note for note in notes)
+
+
+def test_run_ended_before_test_mode_gives_no_figure():
+    data = cut_at(build_columns(errors_with([(LOCK - 3, 40 * PS)]), []), mode_edges()[0] - 1e-9)
+    figures, notes = testmode_metrics.measure(data, 1.8)
+    assert figures == {}
+    assert any("test mode never entered" in note for note in notes)
+
+
+def test_test_mode_switched_off_first_fails():
+    data = build_columns([], [])
+    data["v(test_mode)"] = [1.8 - value for value in data["v(test_mode)"]]
+    with pytest.raises(ValueError):
+        testmode_metrics.measure(data, 1.8)

@@ -25,8 +25,8 @@ shold xdut.vctrl force hold 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15
 
 * timeline
-* The reference edges cross mid-rail at 15 ns + k 50 ns. Hits and test mode stay low here, and the run below
-* places the six conversions once the loop has shown lock.
+* The reference edges cross mid-rail at 15 ns + k 50 ns. Test mode stays low, and the run below places the
+* hits.
 .param tenable = 10n tref = 14.5n
 
 * supply, reference, enable and test mode
@@ -50,26 +50,34 @@ cpad atest 0 10p
 xdut ref start stop enable test_mode atest code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 ready overflow vdd 0 zamtofstamp
 
 .options klu bypass=1 noinit
-.tran 20p 2.6u 0 100p
+.tran 20p 2.1u 0 100p
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vdd) v(ready) v(start) v(xdut.fb) v(xdut.ri) v(xdut.vctrl) v(xdut.arm_start) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) @m.xdut.xlogic.xck0b.xp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xlogic.xload_ph0.xp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xlogic.xck4b.xp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xlogic.xck4c.xp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xlogic.xload_ph4.xp.msky130_fd_pr__pfet_01v8[id]
 
-* acquisition
-* The run pauses 3 ns after each reference edge from the second on and reads the injection it made. Once two
-* injections in a row lie within 20 ps, the six conversions are placed from 2 ns later, 5 ns after the
-* reference edge. A loop that shows no lock within 2 us of enable ends the run with no code.
+* six conversions, each from a shown lock
+* The run pauses 3 ns after each reference edge from the second on and reads the injection it made. A
+* conversion starts once the last two injections lie within 20 ps, at its own phase of the reference, and
+* no earlier than 52 ns after the last stop, once the logic has given its result and re-armed both channels
+* (about 47 ns). The intervals are 5.0, 7.9, 13.7, 27.3, 66.1 and 160.0 ns, started 5, 12, 21.9, 37.6, 16.9
+* and 35 ns after a reference edge, so a loop that stays in lock converts them back to back. No conversion
+* starts after 1.8 us, which bounds the run's time.
 let check = 68n
 let ri_prior = 0
 let error_prior = 1
 let ri_first = -1
-let locked = 0
+let conversion = 0
+let earliest = 0
+compose intervals values 5n 7.9n 13.7n 27.3n 66.1n 160n
+compose phases values 5n 12n 21.9n 37.6n 16.9n 35n
+set start_points = ( 0 0 )
+set stop_points = ( 0 0 )
 stop when time > $&check
 run
 let vsupply = v(vdd)[0]
 let half = vsupply / 2
-while check < 2.01u
+while check < 1.8u
   if ri_first < 0
     meas tran ri_first when v(xdut.ri)=$&half rise=1
   end
@@ -88,12 +96,33 @@ while check < 2.01u
     end
   end
   echo "injection by $&check s: fb - ri $&error_now s"
-  if abs(error_now) <= 20p
-    if abs(error_prior) <= 20p
-      if abs(ri_now - ri_prior - 50n) < 1.5n
-        let locked = 1
-        break
+  let edge = check - 3n + phases[conversion]
+  let ready_to_start = 0
+  if edge >= earliest
+    if abs(error_now) <= 20p
+      if abs(error_prior) <= 20p
+        if abs(ri_now - ri_prior - 50n) < 1.5n
+          let ready_to_start = 1
+        end
       end
+    end
+  end
+  if ready_to_start = 1
+    let edge_top = edge + 0.1n
+    let edge_fall = edge + 4n
+    let edge_end = edge + 4.1n
+    set start_points = ( $start_points $&edge 0 $&edge_top $&vsupply $&edge_fall $&vsupply $&edge_end 0 )
+    let last_stop = edge + intervals[conversion]
+    let edge_top = last_stop + 0.1n
+    let edge_fall = last_stop + 4n
+    let edge_end = last_stop + 4.1n
+    set stop_points = ( $stop_points $&last_stop 0 $&edge_top $&vsupply $&edge_fall $&vsupply $&edge_end 0 )
+    alter @vstart[pwl] = [ $start_points ]
+    alter @vstop[pwl] = [ $stop_points ]
+    let conversion = conversion + 1
+    let earliest = last_stop + 51.9n
+    if conversion = 6
+      break
     end
   end
   let ri_prior = ri_now
@@ -104,48 +133,24 @@ while check < 2.01u
   resume
 end
 
-* six conversions
-* Each start comes 52 ns after the last stop, once the logic has given its result and re-armed both
-* channels (about 47 ns). The intervals are 5.0, 7.9, 13.7, 27.3, 66.1 and 160.0 ns. The run ends
-* 1.5 ns after the sixth result, or 40 ns after the last stop.
+* end 1.5 ns after the sixth result, or 60 ns after the last stop
+echo "$&conversion conversions placed"
 echo > codes.txt
-if locked = 1
-  let first_start = check + 2n
-  compose start_offsets values 0 57n 116.9n 182.6n 261.9n 380n
-  compose stop_offsets values 5n 64.9n 130.6n 209.9n 328n 540n
-  set start_points = ( 0 0 )
-  set stop_points = ( 0 0 )
-  let k = 0
-  repeat 6
-    let edge = first_start + start_offsets[k]
-    let edge_top = edge + 0.1n
-    let edge_fall = edge + 4n
-    let edge_end = edge + 4.1n
-    set start_points = ( $start_points $&edge 0 $&edge_top $&vsupply $&edge_fall $&vsupply $&edge_end 0 )
-    let edge = first_start + stop_offsets[k]
-    let edge_top = edge + 0.1n
-    let edge_fall = edge + 4n
-    let edge_end = edge + 4.1n
-    set stop_points = ( $stop_points $&edge 0 $&edge_top $&vsupply $&edge_fall $&vsupply $&edge_end 0 )
-    let k = k + 1
-  end
-  alter @vstart[pwl] = [ $start_points ]
-  alter @vstop[pwl] = [ $stop_points ]
-  let check = first_start + 545n
-  let run_end = first_start + 580n
+if conversion = 6
+  let check = last_stop + 5n
   let ready_last = -1
-  while check < run_end
+  while check < last_stop + 61n
     delete all
     stop when time > $&check
     resume
     let ready_last = -1
-    meas tran ready_last when v(ready)=$&half rise=6 td=$&first_start
-    if ready_last > 0
+    meas tran ready_last when v(ready)=$&half rise=last
+    if ready_last > last_stop
       break
     end
     let check = check + 5n
   end
-  if ready_last > 0
+  if ready_last > last_stop
     let check = ready_last + 1.5n
     delete all
     stop when time > $&check
@@ -161,7 +166,7 @@ let offset = 13.02e-12
 echo 5.0e-9 7.9e-9 13.7e-9 27.3e-9 66.1e-9 160.0e-9 > intervals.txt
 echo $&offset > convert_setup.txt
 let first_start = -1
-if locked = 1
+if conversion > 0
   meas tran first_start when v(start)=$&half rise=1
 end
 if first_start > 0

@@ -45,7 +45,7 @@ cpad atest 0 10p
 xdut ref start stop enable test_mode atest code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 ready overflow vdd 0 zamtofstamp
 
 .options klu bypass=1 noinit
-.tran 20p 6.5u 0 100p
+.tran 20p 1.8u 0 100p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -56,14 +56,13 @@ save v(vdd) v(ready) v(start) v(xdut.fb) v(xdut.ri) v(xdut.vctrl) v(xdut.arm_sta
 * conversion starts 0.5 ns later once the last two injections lie within 20 ps, and no earlier than 150 ns
 * after the last start, once the logic has given its result and re-armed both channels. The second gets a
 * +20 mV step 20 ns after its start and the third, with the supply still up, a -20 mV step back 20 ns after
-* its start, both held. A wait of more than 2 us for lock ends the run.
+* its start, both held. No conversion starts after 1.5 us, which bounds the run's time.
 let check = 67.5n
 let ri_prior = 0
 let error_prior = 1
 let ri_first = -1
 let conversion = 0
 let earliest = 0
-let wait_start = 10n
 set start_points = ( 0 0 )
 set stop_points = ( 0 0 )
 stop when time > $&check
@@ -71,7 +70,7 @@ run
 let vsupply = v(vdd)[0]
 let vstepped = vsupply + 0.02
 let half = vsupply / 2
-while check < 6.4u
+while check < 1.5u
   if ri_first < 0
     meas tran ri_first when v(xdut.ri)=$&half rise=1
   end
@@ -125,14 +124,9 @@ while check < 6.4u
     end
     let conversion = conversion + 1
     let earliest = check + 149n
-    let wait_start = earliest
     if conversion = 3
       break
     end
-  end
-  if check - wait_start > 2u
-    echo "no lock within 2 us for conversion $&conversion"
-    break
   end
   let ri_prior = ri_now
   let error_prior = error_now
@@ -142,12 +136,13 @@ while check < 6.4u
   resume
 end
 
-* end 1.5 ns after the third result, or 40 ns after the last stop
+* end 1.5 ns after the third result, or 60 ns after the last stop
+echo "$&conversion conversions placed"
 if conversion = 3
   let last_stop = check + 0.5n + 96.8n
   let check = last_stop + 5n
   let ready_last = -1
-  while check < last_stop + 41n
+  while check < last_stop + 61n
     delete all
     stop when time > $&check
     resume

@@ -67,6 +67,8 @@ let check = 68n
 let ri_prior = 0
 let error_prior = 1
 let ri_first = -1
+let ri_last = -1
+let injections = 0
 let conversion = 0
 let earliest = 0
 compose intervals values 5n 7.9n 13.7n 27.3n 66.1n 160n
@@ -78,16 +80,29 @@ run
 let vsupply = v(vdd)[0]
 let half = vsupply / 2
 while check < 1.8u
-  if ri_first < 0
-    meas tran ri_first when v(xdut.ri)=$&half rise=1
-  end
   let ri_now = -1
   let fb_now = -1
-  if ri_first > 0
-    let window = check - 4n
-    let fb_count = 16*floor((check - ri_first)/50n + 0.5)
-    meas tran ri_now when v(xdut.ri)=$&half rise=1 td=$&window
-    meas tran fb_now when v(xdut.fb)=$&half rise=$&fb_count td=$&ri_first
+  let searching = 1
+  while searching > 0
+    let next_count = injections + 1
+    let ri_next = -1
+    meas tran ri_next when v(xdut.ri)=$&half rise=$&next_count
+    if ri_next > 0
+      let injections = next_count
+      if injections = 1
+        let ri_first = ri_next
+      end
+      let ri_last = ri_next
+    else
+      let searching = 0
+    end
+  end
+  if injections > 1
+    if ri_last > check - 4n
+      let ri_now = ri_last
+      let fb_count = 16*(injections - 1)
+      meas tran fb_now when v(xdut.fb)=$&half rise=$&fb_count td=$&ri_first
+    end
   end
   let error_now = 1
   if ri_now > 0

@@ -59,6 +59,8 @@ let stage = 0
 let stage_start = 10n
 let in_band = 0
 let ri_first = -1
+let ri_last = -1
+let injections = 0
 let test_on = 0
 let finished = 0
 stop when time > $&check
@@ -66,16 +68,29 @@ run
 let half = v(vdd)[0]/2
 let vsupply = v(vdd)[0]
 while check < 6.2u
-  if ri_first < 0
-    meas tran ri_first when v(ri)=$&half rise=1
-  end
   let ri_now = -1
   let fb_now = -1
-  if ri_first > 0
-    let window = check - 4n
-    let fb_count = 16*floor((check - ri_first)/50n + 0.5)
-    meas tran ri_now when v(ri)=$&half rise=1 td=$&window
-    meas tran fb_now when v(fb)=$&half rise=$&fb_count td=$&ri_first
+  let searching = 1
+  while searching > 0
+    let next_count = injections + 1
+    let ri_next = -1
+    meas tran ri_next when v(ri)=$&half rise=$&next_count
+    if ri_next > 0
+      let injections = next_count
+      if injections = 1
+        let ri_first = ri_next
+      end
+      let ri_last = ri_next
+    else
+      let searching = 0
+    end
+  end
+  if injections > 1
+    if ri_last > check - 4n
+      let ri_now = ri_last
+      let fb_count = 16*(injections - 1)
+      meas tran fb_now when v(fb)=$&half rise=$&fb_count td=$&ri_first
+    end
   end
   let error_now = 1
   if ri_now > 0

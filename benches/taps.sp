@@ -88,7 +88,7 @@ xn_stop14 ph14 n_stop14 vdd 0 cmos_inv wn=1.5 wp=0.84
 xn_stop15 ph15 n_stop15 vdd 0 cmos_inv wn=1.5 wp=0.84
 
 .options klu bypass=1 noinit
-.tran 20p 570n 0 100p
+.tran 20p 770n 0 100p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -96,9 +96,11 @@ save v(vdd) v(fb) v(ri) v(clk_start) v(clk_stop) v(ph0) v(ph1) v(ph2) v(ph3) v(p
 
 * run until two successive injections lie within 20 ps
 * The run pauses 3 ns after each reference edge from the second on and reads the injection it made. It ends
-* at the first pair in band, which the script scores, or at the twelfth injection.
+* at the first pair in band, which the script scores, or at the sixteenth injection. Under mismatch the first
+* cycle from the corner's lock voltage was 0.4 to 1.6 ns off at tt, so a loop that closes 40 % of its error
+* a cycle needs about twelve injections.
 let check = 68n
-let last_check = 568n
+let last_check = 768n
 let ri_prior = 0
 let error_prior = 1
 let ri_first = -1

@@ -97,7 +97,7 @@ save v(vdd) v(fb) v(ri) v(clk_start) v(clk_stop) v(ph0) v(ph1) v(ph2) v(ph3) v(p
 * run until two successive injections lie within 20 ps
 * The run pauses 3 ns after each reference edge from the second on and reads the injection it made. It ends
 * at the first pair in band, which the script scores, or at the sixteenth injection. Under mismatch the first
-* cycle from the corner's lock voltage was 0.4 to 1.6 ns off at tt, so a loop that closes 40 % of its error
+* cycle from the corner's lock voltage was up to 2 ns off at tt, so a loop that closes 40 % of its error
 * a cycle needs about twelve injections.
 let check = 68n
 let last_check = 768n

@@ -62,7 +62,8 @@ save v(vdd) i(vdd) v(ready) v(start) v(xdut.fb) v(xdut.ri) v(xdut.vctrl) v(xdut.
 * no earlier than 52 ns after the last stop, once the logic has given its result and re-armed both channels
 * (about 47 ns). The intervals are 5.0, 7.9, 13.7, 27.3, 66.1 and 160.0 ns, started 5, 12, 21.9, 37.6, 16.9
 * and 35 ns after a reference edge, so a loop that stays in lock converts them back to back. No conversion
-* starts after 1.8 us, which bounds the run's time.
+* starts after 1.8 us, which bounds the run's time. The run reads the band as 19.8 ps, so that the script,
+* which interpolates differently, agrees with every start placed.
 let check = 68n
 let ri_prior = 0
 let error_prior = 1
@@ -114,8 +115,8 @@ while check < 1.8u
   let edge = check - 3n + phases[conversion]
   let ready_to_start = 0
   if edge >= earliest
-    if abs(error_now) <= 20p
-      if abs(error_prior) <= 20p
+    if abs(error_now) <= 19.8p
+      if abs(error_prior) <= 19.8p
         if abs(ri_now - ri_prior - 50n) < 1.5n
           let ready_to_start = 1
         end

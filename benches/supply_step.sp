@@ -56,7 +56,8 @@ save v(vdd) v(ready) v(start) v(xdut.fb) v(xdut.ri) v(xdut.vctrl) v(xdut.arm_sta
 * conversion starts 0.5 ns later once the last two injections lie within 20 ps, and no earlier than 150 ns
 * after the last start, once the logic has given its result and re-armed both channels. The second gets a
 * +20 mV step 20 ns after its start and the third, with the supply still up, a -20 mV step back 20 ns after
-* its start, both held. No conversion starts after 1.5 us, which bounds the run's time.
+* its start, both held. No conversion starts after 1.5 us, which bounds the run's time. The run reads the
+* band as 19.8 ps, so that the script, which interpolates differently, agrees with every start placed.
 let check = 67.5n
 let ri_prior = 0
 let error_prior = 1
@@ -106,8 +107,8 @@ while check < 1.5u
   echo "injection by $&check s: fb - ri $&error_now s"
   let ready_to_start = 0
   if check > earliest
-    if abs(error_now) <= 20p
-      if abs(error_prior) <= 20p
+    if abs(error_now) <= 19.8p
+      if abs(error_prior) <= 19.8p
         if abs(ri_now - ri_prior - 50n) < 1.5n
           let ready_to_start = 1
         end

@@ -98,7 +98,8 @@ save v(vdd) v(fb) v(ri) v(clk_start) v(clk_stop) v(ph0) v(ph1) v(ph2) v(ph3) v(p
 * The run pauses 3 ns after each reference edge from the second on and reads the injection it made. It ends
 * at the first pair in band, which the script scores, or at the sixteenth injection. Under mismatch the first
 * cycle from the corner's lock voltage was up to 2 ns off at tt, so a loop that closes 40 % of its error
-* a cycle needs about twelve injections.
+* a cycle needs about twelve injections. The run reads the band as 19.8 ps, because its measurements and the
+* script's interpolate differently by a few hundredths of a picosecond, and the script must agree with it.
 let check = 68n
 let last_check = 768n
 let ri_prior = 0
@@ -142,8 +143,8 @@ while check < last_check + 1n
     end
   end
   echo "injection by $&check s: fb - ri $&error_now s"
-  if abs(error_now) <= 20p
-    if abs(error_prior) <= 20p
+  if abs(error_now) <= 19.8p
+    if abs(error_prior) <= 19.8p
       if abs(ri_now - ri_prior - 50n) < 1.5n
         let scored = 1
         break

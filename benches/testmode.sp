@@ -53,7 +53,9 @@ save v(vdd) v(fb) v(ri) v(enable) v(test_mode) v(tm_con) v(vctrl) v(atest)
 * The run pauses 3 ns after each reference edge from the second on and reads the injection it made. Each
 * stage ends once ten injections in a row lie within 20 ps, and test mode is switched 22 ns later, half a
 * cycle after that injection. In test mode only the injections after vctrl is connected to the pad count.
-* A stage that shows no lock within 2 us ends the run.
+* A stage that shows no lock within 2 us ends the run. The run reads the band as 19.8 ps, because its
+* measurements and the script's interpolate differently by a few hundredths of a picosecond, and at ss a
+* reading of -20.00 ps here was -20.01 ps in the script.
 let check = 68n
 let stage = 0
 let stage_start = 10n
@@ -102,7 +104,7 @@ while check < 6.2u
   if stage = 1
     let connected = v(tm_con)[length(time) - 1] > half
   end
-  if abs(error_now) <= 20p
+  if abs(error_now) <= 19.8p
     if connected
       let in_band = in_band + 1
     end

@@ -7,28 +7,27 @@
 .include $ROOT/spice/loop_core.sp
 .include $ROOT/spice/logic_io.sp
 
-* start at the corner's lock voltage
-* A switch holds vctrl at the corner's lock voltage while enable is low and opens 0.1 ns after enable rises.
-* Enable stays low for 10 ns because the operating point leaves the line and the ri flip-flop near mid-rail.
-.include $ROOT/benches/lock_voltage.sp
-.param tenable = 10n tref = 14.5n
-vforce force 0 {vlock}
-vhold hold 0 pwl(0 1 {tenable + 0.1n} 1 {tenable + 0.2n} 0)
-shold vctrl force hold 0 hold_switch
-.model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15
+* run modes
+* search = 1 powers the free ring alone for the lock-voltage search, search = 0 the loop. vstart is the
+* vctrl at which the loop starts, set by the search, and cycles the number of reference cycles of the
+* main run after its first injection.
+.param search = 1 vstart = 0.9 cycles = 2
+.param tmain = {7n+cycles*50n+0.5n}
 
-* supply, reference and enable; the reference edges cross mid-rail at 15 ns + k 50 ns
-vdd vdd 0 {vdd}
-vref ref_in 0 pulse(0 {vdd} {tref} 1n 1n 24n 50n)
+* supply, reference and enable; the first reference edge crosses mid-rail at 5.5 ns
+vdd vdd 0 {vdd * (1 - search)}
+vref ref_in 0 pulse(0 {vdd * (1 - search)} 5n 1n 1n 24n 50n)
 rref ref_in ref 50
-ven en_in 0 pwl(0 0 {tenable} 0 {tenable + 0.1n} {vdd})
+* The co-simulated logic keeps its state from the previous transient and sees no falling edge of an
+* enable that starts low, so a 100 ps enable pulse before the start resets it.
+ven en_in 0 pwl(0 0 0.2n 0 0.25n {vdd * (1 - search)} 0.3n {vdd * (1 - search)} 0.35n 0 0.5n 0 0.6n {vdd * (1 - search)})
 ren en_in enable 50
 vlow low 0 0
 
 * register clocks, as hits of the start and stop channels at rates unrelated to the line
-vclk_start clk_start_in 0 pulse(0 {vdd} 11n 100p 100p 10n 37n)
+vclk_start clk_start_in 0 pulse(0 {vdd * (1 - search)} 11n 100p 100p 10n 37n)
 rclk_start clk_start_in clk_start 50
-vclk_stop clk_stop_in 0 pulse(0 {vdd} 23n 100p 100p 10n 43n)
+vclk_stop clk_stop_in 0 pulse(0 {vdd * (1 - search)} 23n 100p 100p 10n 43n)
 rclk_stop clk_stop_in clk_stop 50
 
 * the loop and the logic
@@ -87,83 +86,168 @@ xn_stop13 ph13 n_stop13 vdd 0 cmos_inv wn=1.5 wp=0.84
 xn_stop14 ph14 n_stop14 vdd 0 cmos_inv wn=1.5 wp=0.84
 xn_stop15 ph15 n_stop15 vdd 0 cmos_inv wn=1.5 wp=0.84
 
+* lock-voltage search ring
+* The line's own block on its own bias, started by a select pulse that hands element 0 from a static
+* input to the feedback. Only ports are used, so the search follows a redesigned line.
+vring vring 0 {vdd * search}
+vkick kick_in 0 pwl(0 {vdd * search} 2n {vdd * search} 2.1n 0)
+rkick kick_in kick 50
+vkickb kickb_in 0 pwl(0 0 2n 0 2.1n {vdd * search})
+rkickb kickb_in kickb 50
+vsearch vsearch 0 0.9
+xsearch_bias vsearch search_vbn search_vbp vring 0 delay_bias
+xsearch_line vring 0 kick kickb search_vbn search_vbp sph0 sph1 sph2 sph3 sph4 sph5 sph6 sph7 sph8 sph9 sph10 sph11 sph12 sph13 sph14 sph15 sfb sph0b sph4b sph11b sph15b vring 0 recycling_line
+
+.ic v(vctrl)={vstart * (1 - search)}
 .options klu bypass=1 noinit
-.tran 20p 770n 0 100p
+.tran 20p {tmain} 0 100p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(fb) v(ri) v(clk_start) v(clk_stop) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
 
-* run until two successive injections lie within 20 ps
-* The run pauses 3 ns after each reference edge from the second on and reads the injection it made. It ends
-* at the first pair in band, which the script scores, or at the sixteenth injection. Under mismatch the first
-* cycle from the corner's lock voltage was up to 2 ns off at tt, so a loop that closes 40 % of its error
-* a cycle needs about twelve injections. The run reads the band as 19.8 ps, because its measurements and the
-* script's interpolate differently by a few hundredths of a picosecond, and the script must agree with it.
-let check = 68n
-let last_check = 768n
-let ri_prior = 0
-let error_prior = 1
-let ri_first = -1
-let ri_last = -1
-let injections = 0
-let scored = 0
-stop when time > $&check
-run
-while check < last_check + 1n
-  let half = v(vdd)[0]/2
-  let ri_now = -1
-  let fb_now = -1
-  let searching = 1
-  while searching > 0
-    let next_count = injections + 1
-    let ri_next = -1
-    meas tran ri_next when v(ri)=$&half rise=$&next_count
-    if ri_next > 0
-      let injections = next_count
-      if injections = 1
-        let ri_first = ri_next
-      end
-      let ri_last = ri_next
-    else
-      let searching = 0
+* lock voltage of the free ring
+* Secant steps on the lap rate from 0.8 V and 0.7 V, between which the line locks at every corner, each
+* ring run timing its second lap only. The lap's slope against vctrl comes from the last of the two
+* previous tries that lies at least 5 mV away, or else from one more run 20 mV higher.
+save v(sph0) v(vring)
+let rate_target = 16/50e-9
+let vtry = 0.8
+let vlast = 0
+let rlast = 0
+let vbefore = 0
+let rbefore = 0
+let vring_lock = 0
+let rate_lock = 0
+let lap_slope = 0
+let sloping = 0
+let tries = 0
+repeat 9
+  alter vsearch dc=$&vtry
+  tran 20p 12n 0 100p
+  let half = v(vring)[0]/2
+  let ring_start = -1
+  let ring_stop = -1
+  meas tran ring_start when v(sph0)=$&half rise=2
+  meas tran ring_stop when v(sph0)=$&half rise=3
+  let rate = 0
+  if ring_start > 0
+    if ring_stop > ring_start
+      let rate = 1/(ring_stop - ring_start)
     end
   end
-  if injections > 1
-    if ri_last > check - 4n
-      let ri_now = ri_last
-      let fb_count = 16*(injections - 1)
-      meas tran fb_now when v(fb)=$&half rise=$&fb_count td=$&ri_first
+  echo "lock search: vctrl $&vtry V, lap rate $&rate per s"
+  if sloping = 1
+    if rate > 0
+      let lap_slope = (1/rate - 1/rate_lock)/(vtry - vring_lock)
     end
+    break
   end
-  let error_now = 1
-  if ri_now > 0
-    if fb_now > 0
-      let error_now = fb_now - ri_now
-    end
-  end
-  echo "injection by $&check s: fb - ri $&error_now s"
-  if abs(error_now) <= 19.8p
-    if abs(error_prior) <= 19.8p
-      if abs(ri_now - ri_prior - 50n) < 1.5n
-        let scored = 1
+  let tries = tries + 1
+  if abs(rate - rate_target) < 1e-3*rate_target
+    let vring_lock = vtry
+    let rate_lock = rate
+    if rlast > 0
+      if abs(vtry - vlast) > 0.005
+        let lap_slope = (1/rate - 1/rlast)/(vtry - vlast)
         break
       end
     end
-  end
-  let ri_prior = ri_now
-  let error_prior = error_now
-  let check = check + 50n
-  if check < last_check + 1n
-    delete all
-    stop when time > $&check
-    resume
+    if rbefore > 0
+      if abs(vtry - vbefore) > 0.005
+        let lap_slope = (1/rate - 1/rbefore)/(vtry - vbefore)
+        break
+      end
+    end
+    let sloping = 1
+    let vtry = vtry + 0.02
+  else
+    if tries = 1
+      let vnext = vtry - 0.1
+    else
+      if rate = rlast
+        let vnext = vtry + 0.1
+      else
+        let vnext = vtry + (rate_target - rate)*(vtry - vlast)/(rate - rlast)
+      end
+    end
+    if vnext > 2
+      let vnext = 2
+    end
+    if vnext < 0.3
+      let vnext = 0.3
+    end
+    let vbefore = vlast
+    let rbefore = rlast
+    let vlast = vtry
+    let rlast = rate
+    let vtry = vnext
   end
 end
-if scored = 0
-  echo "no pair of injections in band by $&check s"
+
+* start voltage of the loop
+* The loop's own first reference cycle from the ring's lock voltage corrects for the loop line's loads
+* and mismatch. A second first cycle from the corrected voltage gives a secant step on the loop's own
+* error, because the lap's slope curves too much over the first step for the ring's slope to land within
+* the lock band.
+setplot const
+let loop_start = 0
+let vprior = 0
+let eprior = 0
+if vring_lock > 0
+  if lap_slope < 0
+    let vcycle = vring_lock
+    repeat 2
+      alterparam search = 0
+      alterparam vstart = $&vcycle
+      reset
+      save v(fb) v(ri) v(vdd)
+      tran 20p 60n 0 100p
+      let half = v(vdd)[0]/2
+      let ri_first = -1
+      let ri_second = -1
+      let fb_lap15 = -1
+      meas tran ri_first when v(ri)=$&half rise=1
+      meas tran ri_second when v(ri)=$&half rise=2
+      if ri_first > 0
+        meas tran fb_lap15 when v(fb)=$&half rise=16 td=$&ri_first
+      end
+      let measured = 0
+      if ri_second > 0
+        if fb_lap15 > 0
+          let measured = 1
+        end
+      end
+      if measured = 0
+        break
+      end
+      let first_error = fb_lap15 - ri_second
+      echo "first cycle from $&vcycle V: fb - ri $&first_error s"
+      if abs(first_error) < 5e-12
+        let loop_start = vcycle
+        break
+      end
+      if vprior = 0
+        let loop_start = vcycle - first_error/(16*lap_slope)
+      else
+        let loop_start = vcycle - first_error*(vcycle - vprior)/(first_error - eprior)
+      end
+      let vprior = vcycle
+      let eprior = first_error
+      let vcycle = loop_start
+    end
+  end
 end
-wrdata taps_wave.txt v(fb) v(ri) v(clk_start) v(clk_stop) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
+print vring_lock loop_start
+
+* main run
+if loop_start > 0
+  alterparam search = 0
+  alterparam vstart = $&loop_start
+  reset
+  save v(fb) v(ri) v(clk_start) v(clk_stop) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
+  run
+  wrdata taps_wave.txt v(fb) v(ri) v(clk_start) v(clk_stop) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
+end
 rusage all
 .endc
 .end

@@ -72,16 +72,11 @@ def errors(rows, offset):
 
 
 def measure(rows, intervals, starts, offset):
-    """The conversions in lock and notes. Each conversion pairs with the start before its ready time.
-
-    The benches place a start only once the loop has shown lock and end the run where it shows none, so the
-    waveform may hold fewer starts than there are intervals, never more."""
+    """The conversions in lock and notes. Each conversion pairs with the start before its ready time."""
     times = sorted(starts)
-    if len(times) > len(intervals):
-        raise ValueError(f"{len(times)} starts in the waveform, expected at most {len(intervals)}")
+    if len(times) != len(intervals):
+        raise ValueError(f"{len(times)} starts in the waveform, expected {len(intervals)}")
     kept, notes = [], []
-    if len(times) < len(intervals):
-        notes.append(f"{len(times)} of {len(intervals)} starts placed: the run ended waiting for lock")
     for interval, code, ready in rows:
         index = max((n for n, start in enumerate(times) if start + interval < ready), default=None)
         if index is None or intervals[index] != interval:

@@ -84,13 +84,3 @@ def test_garbled_codes_fail(tmp_path):
 
 def test_missing_files_fail(tmp_path):
     assert run_script(tmp_path).returncode != 0
-
-
-def test_run_ended_waiting_for_lock_prints_nothing(tmp_path):
-    supply_folder(tmp_path, (4000, 4001))
-    data = (tmp_path / "supply_wave.txt").read_text().splitlines()
-    kept = [line for line in data[1:] if float(line.split()[0]) < 600e-9]
-    (tmp_path / "supply_wave.txt").write_text("\n".join([data[0]] + kept) + "\n")
-    result = run_script(tmp_path)
-    assert shift(result) is None
-    assert "2 of 3 starts placed" in result.stdout

@@ -100,7 +100,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - L5
      - critical
      - The loop gain per cycle G = Icp K_T / C runs from 0.26 (ss) to 1.88 (ff), and the loop rings at tt and ff.
-     - Degenerated control leg; pump mirrored from the line's bias with a 2 to 3 uA floor. G runs from 0.13 (ss 125 C) to 0.91 (ff -40 C), under 1 at every pair but not inside 0.4 to 0.8, because K_T spreads by 5.5 (L2).
+     - Degenerated control leg. The pump's current is 0.8/9 of the line's bias current plus a corner sense, a copy of the line current less what a short LVT device biased from a long regular diode draws, which flows at tt and ss and is cut off at ff. That makes up for K_T's spread of 5.2 (L2): G runs from 0.51 (ss 125 C) to 0.65 (ss -40 C) at the six pairs (``make gain-table`` of 2026-12-21 09:28). In the loop, the ss loop acquires in five cycles but rings at ss -40 C with a period of five to six cycles, which is open (``doc/failures.rst``).
      - gain (``make gain-table``), loop (cycle_gain)
    * - L6
      - critical
@@ -115,7 +115,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - L8
      - critical
      - Down current 1.21 to 1.32 times up at lock, buffer offset 36 to 83 mV, so the loop settles 30 to 45 ps off.
-     - A replica leg (copies of the up and down sources and their closed switches) whose middle node an amplifier holds at vctrl sets the down source's gate, and the dump node has its own unity-gain buffer. Driving the down gate from the dump node's buffer, as first built, let the gate wind up during long dn pulses and emptied vctrl after enable. The pump bench gives up and down within 0.26 % from 0.25 V to 1.5 V at tt and ss and within 2.5 % at ff; half-size dummy switches on vctrl take up the switches' charge.
+     - A replica leg (copies of the up and down sources and their closed switches) whose middle node an amplifier holds at vctrl sets the down source's gate, and the dump node has its own unity-gain buffer. Driving the down gate from the dump node's buffer, as first built, let the gate wind up during long dn pulses and emptied vctrl after enable. Each steering pair is driven make-before-break, so neither switch's source floats at a pulse edge and no channel charge is left on vctrl. The gain table gives up and down within 0.08 % at lock at the six pairs and buffer offsets of at most 2.4 mV.
      - gain (``make gain-table``), pump (offset printed), loop (phase_error_ps), testmode
    * - L9
      - major
@@ -125,7 +125,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - L10
      - major
      - taps, testmode, supply_step and convert read the acquisition, and start voltages are chosen by VDD.
-     - taps and testmode find their corner's lock voltage with a free-ring search in the deck. convert (at ss and ff) and supply_step cannot, because the co-simulated logic does not follow an earlier transient, so they start from a table of lock voltages chosen by process corner (``benches/lock_voltage.sp``). Every bench reads only cycles or starts whose injections lie within 20 ps.
+     - testmode, convert (at ss and ff) and supply_step start from a table of lock voltages chosen by process corner (``benches/lock_voltage.sp``); testmode pauses after each injection, enters test mode only after ten injections in the band and ends once its figures are read. taps still finds its lock voltage with a free-ring search in the deck, which predates the detector's start gate, so no sample shows a locked cycle; a deck that starts at the lock voltage and scores the first locked cycle was built and run but costs too much CPU for the sign-off yet (``doc/failures.rst``). Every bench reads only cycles or starts whose injections lie within 20 ps.
      - taps, testmode, supply_step, convert
    * - L11
      - major
@@ -180,5 +180,5 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - P5
      - major
      - A 330 ps reset pulse with 3 % pump mismatch settles at about 10 ps.
-     - Detector outputs sized for pulses of about 100 ps; up and down match within 0.26 % at tt and ss and 2.5 % at ff over the control range (pump bench). The steering switches' unequal thresholds need up about 45 ps wider than dn at mid-swing, which three unit loads on the detector's feedback input take up (``doc/failures.rst``). The reset pulse at ss has not been measured since the change.
-     - pump, loop (phase_error_ps)
+     - Not met. Up and down match within 0.08 % at lock (gain table), so the mismatch itself costs well under 1 ps. The reset is six stages long, because a two-stage reset gave runt pulses whose balance point moved with the switch threshold, and the reset pulse is 393 ps at tt -40 C (window run of 2026-12-21 08:43), against 100 ps at ss; it is listed in ``signoff/pending`` (``doc/failures.rst``).
+     - pump, window (reset_pulse_ps), balance (``make balance-table``), loop (phase_error_ps)

@@ -202,3 +202,42 @@ In the supply_step run at tt (``build/h4/supply_tt1``, 2026-12-21 03:55, vctrl h
 Settled phase error from the steering switches
 ----------------------------------------------
 With the detector's two inputs through equal stages, the loop still settled with fb 50 to 65 ps after ri at tt 27 C (debug run of 2026-12-21 03:58). The detector's flip-flops saw fb 34 to 48 ps after the reference, and at mid-swing the up pulse at the vctrl switch was 127 to 154 ps wide against 93 to 97 ps for dn. The pfet steering switches have their sources near vctrl, so they conduct only while their gate is below about 0.3 V, the bottom sixth of its swing, while the nfet switches conduct above about 1.15 V, so up needs the wider pulse. Two more inverters on the detector's fb input overshot to about -26 ps at tt 27 C and -36 ps at tt 125 C. Three unit loads on fbi gave -9 to +6 ps at tt 27 C over the last six injections (loop run at tt 27 C from 0.76 V, 2026-12-21 04:26); the run at tt 125 C was still settling after 900 ns. The start-up dn pulse of the entry "Down pulse before the first injection" is now kept out by holding the detector's gate shut until the first injection after enable, and the effect of that on the taps bench has not been run.
+
+Gain bench on a transient operating point
+-----------------------------------------
+With the free line still running, the gain bench's operating point for the pump failed at tt 27 C and ngspice fell back on a transient solution in which the replica loop had not settled, so it printed up 44.2 uA against down 51.5 uA (15 % apart). The bench now stops the free line before it takes the pump's operating points, and every operating point converges directly (``make gain-table`` of 2026-12-21 09:28).
+
+Pump current that tracks the process corner
+-------------------------------------------
+With Icp mirrored from the line's bias alone, G ran from 0.13 (ss 125 C) to 0.91 (ff -40 C), because the element's unstarved delay takes most of the lap at ss and K_T falls there. Relative to that Icp, G near 0.6 needs about 4 times the current at ss, 1.5 times at tt and 0.7 times at ff. Four circuits were tried on the gain bench at the six pairs:
+
+1. A short regular nfet gated by vctrl less a short LVT nfet gated by vbn. A fit on DC currents gave G 0.53 to 0.61, but both currents depended on drain voltage and supply, so it was dropped before it was built.
+2. A copy of the line current less a sense current, the difference into an nfet diode. The short sense device's drain sat near 0.6 V, which cut its current and its corner spread. G 0.81, 0.72, 0.48, 0.33, 0.84, 0.92 (tt -40, tt 125, ss -40, ss 125, ff -40, ff 125 C).
+3. The same with a rectifier of LVT pfets. At ff 125 C the pfets leaked below threshold and the line copy grew with its drain voltage, so the cut-off was soft. G 0.78, 0.62, 0.63, 0.37, 0.61, 0.82.
+4. Regular-threshold pfets in the rectifier and a cascode on the line copy, now in ``pump_core``. G 0.61, 0.61, 0.65, 0.51, 0.58, 0.56 (``make gain-table`` of 2026-12-21 09:28).
+
+The sense adds about 90 uW at tt, and its difference is only about 16 % of the line copy there, so mismatch in the sense devices moves G at tt. No mismatch run has been made.
+
+Runt pump pulses and the switch order at the pulse edges
+--------------------------------------------------------
+At a held lock voltage with equal ideal edges on ri and fb (scratch decks of 2026-12-21 08:10 to 08:25), the pump balanced with fb 39 to 59 ps late once the three trim loads on the detector's fb input were removed. Two causes were found. With a two-stage reset, the up switch's gate reached only 0.09 to 0.28 V at balance, so the balance point moved with the pfet switch's threshold. And the vctrl switch turned off before the dump switch turned on, so its source floated and its channel charge went to vctrl, about 1 fC of net down charge a cycle, which alone held fb 35 to 51 ps late. The reset is now six stages long, which gives full-swing pulses, and each pair is driven make-before-break from equal two-stage copies of its pulse. Four- and six-stage copy chains swallowed the 100 ps pulse, and a six-stage union left a gap mid-pulse that glitched both switches. The balance bench (the deck of ``make balance-table``) then gives balance with fb 24.9 ps (tt -40 C) and 24.2 ps (ff 125 C) ahead of ri (runs of 2026-12-21 10:02), the same at both corners but not zero. ri's tap switches about 30 ps after fb's at tt -40 C, because ri crawls against its keeper after mid-rail, and the two nearly cancel in the loop. The longer reset gives a reset pulse of 393 ps at tt -40 C (window run of 2026-12-21 08:43), against the 100 ps at ss that the plan allows; with up and down matched within 0.08 % at lock the residual costs well under 1 ps, but the row stays open.
+
+Line bias kicked when the line starts
+-------------------------------------
+On the line alone at a held 0.675 V at ff 125 C (scratch deck of 2026-12-21), vbn steps by +18.7 mV and vbp by -15 mV within 1 ns of the line starting, then settle over about 20 ns, so the first 14 laps come out 852 ps short. The error is the kick's charge divided by the bias's transconductance, so more decoupling only spreads it over more laps. Two MIM capacitors from the start window's complementary signals onto vbn and vbp (2.1 by 2.1 um and 3.2 by 3.2 um) cancelled it to 46 ps in that deck, and a larger pair overshot by +781 ps and lost the next injection. They are not built in, because they load stq and have not been run at the other corners or in the loop. The loop bench's cycle gain at ff 125 C is read from those first cycles and stays above 1.
+
+Ringing at ss -40 C
+-------------------
+With the corner-tracking pump, the ss loop acquires from -8.4 ns in five cycles and then rings by 50 to 180 ps with a period of five to six cycles (loop run at ss -40 C of 2026-12-21 08:51), while at ss 125 C it sits at -18 to -20 ps. A variant at G 0.42 rang with the same period, decaying from 75 to 25 ps. Near lock the vctrl steps against the errors give 1.5 to 2.5 times the gain table's G, and a period of about six cycles is what a loop with G near 1 and one cycle of delay gives. A vbn shift of 5 mV moves Icp by only 2 to 3 %, so the bias feed of the pump is not the cause. The cause has not been found.
+
+Tap edges drifting through the reference cycle
+----------------------------------------------
+A taps deck that starts at the corner's lock voltage and scores the first cycle whose two injections lie within 20 ps (run of 2026-12-21 08:04 at tt, no mismatch, injections at +2.2 and -12.4 ps) gave 79.8 ps against the 40 ps row. The tap edges drift steadily through the cycle, from +17 ps in lap 1 to -53 to -80 ps in lap 15, so each lap is about 5 ps shorter than the one before. A disturbance of the line's bias by the pump pulse at injection, recovering over the cycle, would do this, but vbn and vbp were not saved in that run. Four mismatch samples of the same deck that locked gave 82.6 to 157.5 ps, and in others the line started 1 to 1.4 ns late and the reference edge was not injected (as in L6). That deck stands outside the sign-off for now because of its cost.
+
+Loop inside the whole converter
+-------------------------------
+In whole-converter runs at tt (convert run of 2026-12-21 08:08 and supply_step run of 08:11, both before the pump and detector changes) the loop settled with fb 20 to 70 ps ahead of ri and wandered between -52 and +18 ps during conversions, while the loop core alone stayed within about 20 ps. The hit channels' load on vctrl or on the taps is suspected and has not been checked.
+
+Test mode at ss
+---------------
+In the testmode run at ss of 2026-12-21 09:57 (before the pump change), connecting vctrl to the precharged pad moved the loop's error to -1.27 ns, and it was still -264 ps at 2.77 us, so the loop did not relock within the 2 us of test_relock. At tt the precharge moved the error by -432 ps and the connection by -241 ps, and the loop relocked in 1.23 us. The precharge comes from vbuf, the pump's dump node, and a separate precharge buffer is the fix.

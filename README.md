@@ -39,6 +39,7 @@ More targets run single benches outside the sign-off. Their results are recorded
 | `make ring` | the line's free ring at the six corner and temperature pairs: lap against vctrl, lock voltage, K_T, supply sensitivity S, tap spacing, saturation of the starving devices and power |
 | `make gain-table` | lock voltage and K_T from a free ring, then the pump's up and down currents at that voltage, the buffer's offset and the loop gain per cycle G = Icp K_T / C, at the six pairs |
 | `make window-table` | line, injection, detector and reference buffer at a fixed vctrl (at lock, 1 ns slow and 1 ns fast over 16 laps), every reference edge injected or flagged late, at the six pairs |
+| `make balance-table` | fb's delay after ri at which the detector and pump pump no net charge, with the line's control held at the lock voltage of the gain runs, at the six pairs |
 | `make crossed` | the block benches at crossed corners (slow and cold at 1.98 V, fast and hot at 1.62 V, passives against transistors, sf and fs) |
 | `make preset` | the preset alone at tt, ss and ff, charging vctrl from 0 V with enable low |
 | `make slow-start` | the loop bench at tt from a line slowed to vctrl = 0.7 V and enabled at once, without the preset |
@@ -64,18 +65,20 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 ## Loop core at the six pairs
 
-The block benches below show the loop core before any loop run. The ring table is ``make ring`` of 2026-12-20 20:32 (the element has not changed since), and the gain table is ``make gain-table`` of 2026-12-21 02:31 on the replica-leg pump. ``make window-table`` has not been run since the injection window was rebuilt.
+The block benches below show the loop core before any loop run. The ring figures (lock voltage, K_T and S) are ``make ring`` of 2026-12-20 20:32, since the element has not changed, and the pump figures are ``make gain-table`` of 2026-12-21 09:28 on the pump with its corner sense. ``make window-table`` has not been run since the injection window and the detector were rebuilt.
 
-| Pair | Lock vctrl (V) | K_T (ns/V) | S | Icp at lock (uA) | up against dn (%) | G |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt -40 C | 0.737 | 238 | 0.18 | 25.2 | 0.04 | 0.40 |
-| tt 125 C | 0.696 | 149 | 0.18 | 38.2 | 0.05 | 0.38 |
-| ss -40 C | 0.805 | 130 | -0.92 | 21.1 | 0.02 | 0.16 |
-| ss 125 C | 0.785 | 62 | -0.81 | 35.5 | 0.03 | 0.13 |
-| ff -40 C | 0.728 | 327 | 1.24 | 37.4 | 0.04 | 0.91 |
-| ff 125 C | 0.675 | 225 | 1.02 | 50.2 | 0.06 | 0.84 |
+| Pair | Lock vctrl (V) | K_T (ns/V) | S | Icp at lock (uA) | up against dn (%) | buffer offset (mV) | G |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt -40 C | 0.737 | 238 | 0.18 | 38.5 | 0.03 | -0.55 | 0.61 |
+| tt 125 C | 0.696 | 149 | 0.18 | 62.0 | 0.03 | -0.74 | 0.61 |
+| ss -40 C | 0.805 | 130 | -0.92 | 84.2 | 0.00 | -1.75 | 0.65 |
+| ss 125 C | 0.785 | 62 | -0.81 | 137.4 | 0.00 | -2.44 | 0.51 |
+| ff -40 C | 0.728 | 327 | 1.24 | 23.8 | 0.06 | -0.25 | 0.58 |
+| ff 125 C | 0.675 | 225 | 1.02 | 33.5 | 0.08 | -0.05 | 0.56 |
 
-G = Icp K_T / C with the 15 pF filter (16.9 pF at ss, 13.4 pF at ff). The spread of K_T sets the spread of G, so we hold G under 1 at ff and the ss loop closes only 13 to 16 % of its error a cycle. The pump bench (``signoff sim signoff/zamtofstamp.toml pump --corner CORNER``, 2026-12-21 03:16 to 03:27) gives phase margins of 73 (tt), 66.5 (ss) and 76 degrees (ff) for the worst of the dump buffer alone, with the pad being precharged, and the replica loop.
+G = Icp K_T / C with the 15 pF filter (16.9 pF at ss, 13.4 pF at ff). K_T spreads by 5.2 over the pairs, because the element's unstarved delay takes most of the lap at ss. The pump's current is a fixed fraction of the line's bias current plus a corner sense, which adds a current where the transistors are slow and nothing at ff, so G stays between 0.51 and 0.65. The pump's supply current at tt, 27 C and lock rose from 214 uA to 308 uA with the sense (gain runs of 08:03 and 09:24). The pump bench (``signoff sim signoff/zamtofstamp.toml pump --corner CORNER``, 2026-12-21 08:44 to 08:54) gives phase margins of 78.6 (tt), 81.1 (ss) and 72.0 degrees (ff), the replica loop the worst at each.
+
+With the line held at its lock voltage and equal edges on ri and fb, the detector and pump pump no net charge with fb 24.9 ps (tt -40 C) and 24.2 ps (ff 125 C) before ri (balance bench runs of 2026-12-21 10:02, the deck that `make balance-table` runs at the six pairs; the other pairs were not run), so the balance no longer moves with the corner.
 
 ## Results
 

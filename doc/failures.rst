@@ -244,4 +244,4 @@ In the testmode run at ss of 2026-12-21 09:57 (before the pump change), connecti
 
 Line bias disturbed at every injection
 --------------------------------------
-The laps of a locked line are not equal. In the loop run at tt 125 C of 2026-12-21 09:17 the first lap after an injection took 3128 ps and the laps then shortened steadily to 3118 ps by lap 14, and lap 15 took about 20 ps less again, with vctrl constant to 15 uV through the cycle. In the loop run at ss -40 C of 08:51 the laps drifted by 8 to 10 ps across each cycle in the same way. A window run at tt 27 C (vctrl held at 0.7146 V, vbn and vbp added to the saved nodes, 2026-12-21 10:31) shows why. At each injection vbn steps by +2.5 mV and then -2.5 mV and vbp by -3 mV and +2.4 mV, and about 0.5 mV is left, which decays over 15 to 20 ns. Half a millivolt on the starving gates moves the element current by about 0.7 %, about 20 ps a lap. This one mechanism accounts for three faults. The taps drift through the cycle (79.8 ps tap error on the nominal line in the taps run of 08:04). The wait at element 0, and so the kick, depends on the phase error, which adds a gain path with a delay and makes the ss -40 C loop ring. And the first start at ff 125 C comes out 852 ps short. The kick comes from the injection path's elements in ``inject``, which starve from the same vbn and vbp, and from element 0's select switches. The fixes to try are decoupling on vbn and vbp large enough that the time constant is many cycles, so each kick is small and the loop takes up the rest as a static shift, and a bias copy of its own for the injection path. Neither has been built.
+The laps of a locked line are not equal. In the loop run at tt 125 C of 2026-12-21 09:17 the first lap after an injection took 3128 ps and the laps then shortened steadily to 3118 ps by lap 14, and lap 15 took about 20 ps less again, with vctrl constant to 15 uV through the cycle. In the loop run at ss -40 C of 08:51 the laps drifted by 8 to 10 ps across each cycle in the same way. A window run at tt 27 C (vctrl held at 0.7146 V, vbn and vbp added to the saved nodes, 2026-12-21 10:31) shows why. At each injection vbn steps by +2.5 mV and then -2.5 mV and vbp by -3 mV and +2.4 mV, and about 0.5 mV is left, which decays over 15 to 20 ns. Half a millivolt on the starving gates moves the element current by about 0.7 %, about 20 ps a lap. This one mechanism accounts for three faults. The taps drift through the cycle (79.8 ps tap error on the nominal line in the taps run of 08:04). The wait at element 0, and so the kick, depends on the phase error, which adds a gain path with a delay and makes the ss -40 C loop ring. And the first start at ff 125 C comes out 852 ps short. The kick comes from the injection path's elements in ``inject``, which starve from the same vbn and vbp, and from element 0's select switches. The fixes to try are decoupling on vbn and vbp large enough that the time constant is many cycles, so each kick is small and the loop takes up the rest as a static shift, and a bias copy of its own for the injection path. Neither has been built. A first try on the same window run, with vbn's and vbp's decoupling raised from 10 by 10 um to 40 by 40 um of MIM (about 3.2 pF each, 2026-12-21 10:38), cut the drift after an injection from about 20 ps (3183.8 ps falling to 3164 ps over eight laps) to about 5 ps (3168.8 to 3164 ps). It has not been run at the other corners or in the loop.

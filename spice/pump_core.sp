@@ -6,7 +6,6 @@
 * reference from the line's bias, with a resistor floor
 xmref pbias vbn vss vss sky130_fd_pr__nfet_01v8_lvt w={ratio} l=0.5 ad={ratio*0.29} as={ratio*0.29} pd={2*ratio+0.58} ps={2*ratio+0.58}   $ ratio/9 of the vbn diode, times 4 in the up mirror; sets G at ff, where the corner sense gives nothing
 xrfloor pbias vss vss sky130_fd_pr__res_high_po_0p35 l=880                                    $ about 1 uA, keeps the pump alive with vbn at 0
-xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58      $ low overdrive, the up source has 0.3 V at the top of the range
 
 * corner sense
 * The sense compares a copy of the line current with what a short LVT device draws when biased from a long
@@ -18,7 +17,7 @@ xpc pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xpr dr pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ same as xpc
 xdr dr dr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                     $ long regular channel, little short-channel spread
 xol px dr vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ short LVT channel for the widest corner spread against xdr
-xpx px px vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ keeps xol's drain near 1 V, where its spread was measured
+xpx px px vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ holds xol's drain near 1 V as in its sizing
 xpxo sense px vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ same as xpx
 xcw sense pc wc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58           $ cascode, so the line copy does not grow as sense rises and the cut-off at ff stays sharp
 xmw wc vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78         $ 0.51 of the line current; from a search over the six corner and temperature pairs
@@ -26,6 +25,7 @@ xdp sense sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xpe ne sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                  $ same as xdp
 xdn ne ne vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ long, for mirror accuracy
 xme pbias ne vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ twice xdn, times 4 in the up mirror; from the same search
+xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58      $ low overdrive, the up source has 0.3 V at the top of the range
 
 * up source, four times the diode
 xpup sup pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58

@@ -82,41 +82,38 @@ With the line held at its lock voltage and equal edges on ri and fb, the detecto
 
 ## Results
 
-All figures are schematic, since no block is drawn yet. Unless a row says otherwise they come from one run of `.ci/run` on a clean clone of commit 884f2a6 with an empty HOME, started 2026-12-21 04:38 (8 cores, `signoff run -j 8`). The pump bench was then changed to take each loop's phase at the crossing into -180 to 180 degrees, because at ss the unwrapped phase of the pad-precharge loop landed a turn off (-373 degrees at 5 MHz) and that run printed no margin; the pump figures below are from `signoff sim` runs of the changed bench (ss at 05:05; at tt and ff every phase already lay inside that range, so their figures are those of the clean-clone run). Rows that are not met stand in `signoff/pending` with their reasons.
+All figures are schematic, since no block is drawn yet. Unless a row says otherwise they come from one run of `.ci/run` on a clean clone of commit 95fab60 with an empty HOME, started 2026-12-21 10:29 (8 cores, `signoff run -j 8`), whose verdict was SIGNOFF FAIL because the pump bench printed no phase margin at ss. There the operating point for the pad-precharge loop fell back on a transient solution whose loop gain never crossed unity. It depends on the order of the devices in `pump_core`, and with the order of the first corner-sense netlist restored the pump bench gives a margin at every corner again (runs of 2026-12-21 12:22, figures below, `doc/failures.rst`). Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Met |
 | --- | --- | --- | --- |
-| lock_time (loop, three corners at -40 C and 125 C) | 2.0 us | tt 125 C 0.731 us (both starts); tt -40 C first start 0.706 us, second start left the band at its end; no lock shown at ss (14 to 19 % of the error closed a cycle) or ff (settled error scattering by up to 70 ps) | no |
-| static_phase_error (loop) | 20 ps | 1.50 ps at tt 125 C; none where a start shows no lock | no |
-| loop_stability (loop) | 1.0 | 0.53 (tt -40 C), 0.49 (tt 125 C), 0.19 (ss -40 C), 0.14 (ss 125 C), 0.76 (ff -40 C), 2.06 (ff 125 C, two pairs at the start) | no |
-| pump_stability (pump) | 60 deg | 73.0 (tt), 66.5 (ss), 76.3 (ff), the replica loop the worst at each | yes |
-| tap_position (taps, 20 mismatch samples, tt) | 40 ps | none: no sample showed a cycle whose two injections lie within 20 ps | no |
+| lock_time (loop, three corners at -40 C and 125 C) | 2.0 us | tt 125 C first start 0.506 us; no other start shows ten injections in a row within 20 ps (settled errors -27 to +26 ps at tt -40 C, +26 to +40 ps at ss 125 C, -43 to +23 ps at ff -40 C, -17 to +53 ps at ff 125 C); at ss -40 C a 275 ps lag is flagged late and the loop is thrown a cycle off | no |
+| static_phase_error (loop) | 20 ps | none, since no pair shows a lock in both windows (mean 4.2 ps over the locked first start at tt 125 C) | no |
+| loop_stability (loop) | 1.0 | 0.49 (tt 125 C), 0.24 (ss -40 C), 0.62 (ss 125 C), 0.88 (ff 125 C); not printed at tt -40 C and ff -40 C, where acquisition leaves only one pair of errors between 100 ps and 2 ns | no |
+| pump_stability (pump) | 60 deg | 78.6 (tt), 81.1 (ss), 72.0 (ff), the replica loop the worst at each (pump runs of 2026-12-21 12:22 on the present tree; in the clean-clone run none at ss) | yes |
+| tap_position (taps, 20 mismatch samples, tt) | 40 ps | none: the start-voltage search does not bring the loop near lock | no |
 | fine_lsb_min (fine) | 19.53 ps | 20.37 (tt -40 C), 16.02 (tt 125 C), 24.01 (ss -40 C), 15.77 (ss 125 C), 16.34 (ff -40 C), 16.97 (ff 125 C) | no |
 | fine_lsb_max (fine) | 29.30 ps | 28.20, 19.17, 26.63, 17.40, 22.72, 19.21 (same order) | yes |
-| convert_typical (convert, tt) | 60 ps | none: one of six conversions started in a cycle in lock (66.1 ns, code 2710, 49.1 ps from the 13.02 ps offset); codes 206, 325, 561, 1118, 2710, 6552 | no |
-| conversion_error (convert) | 60 ps | none at any corner; raw errors -52.1 to +49.1 ps (tt), -27.3 to +73.5 ps (ss), -124.9 to +128.4 ps (ff), all from starts out of lock | no |
-| power (convert, tt) | 3.0 mW | 2.01 mW | yes |
-| supply_step (tt) | 150 ps | none: no conversion started in lock; codes 3969, 3967 and 3969 | no |
-| test_pad (testmode) | 5 mV | none: no lock shown before test mode at any corner | no |
-| test_relock (testmode) | 2 us | none, as for test_pad | no |
-| mux_leakage (leak, 125 C) | 1 nA | 0.598 (tt), 0.077 (ss), 0.079 (ff) | yes |
-| logic_bench (Icarus, register level) | 0 | 0 failures | yes |
-| logic_reset (Icarus) | 0 | 0 unknown outputs | yes |
+| convert_typical (convert, tt) | 60 ps | none: one of six conversions started in a cycle in lock (27.3 ns, code 1117, error -42.5 ps); raw errors -57.0 to +24.7 ps, codes 203, 324, 562, 1117, 2709, 6553 | no |
+| conversion_error (convert) | 60 ps | none at any corner; raw errors from starts out of lock -48.6 to +240.9 ps (ss) and -2557 to +2243 ps (ff) | no |
+| power (convert, tt) | 3.0 mW | 2.22 mW | yes |
+| supply_step (tt) | 150 ps | none: one of three conversions started in lock (the -20 mV step, code 3968, 75.0 ps from the offset); codes 3957 (twin) and 3970 (+20 mV) | no |
+| test_pad, test_relock (testmode) | 5 mV, 2 us | none: no lock shown before test mode at any corner | no |
+| mux_leakage (leak, 125 C) | 1 nA | 0.601 (tt), 0.077 (ss), 0.079 (ff) | yes |
+| logic_bench, logic_reset (Icarus) | 0 | 0 failures, 0 unknown outputs | yes |
 | flow_violations, setup_slack, hold_slack, logic_power (flow) | | 0 violations, setup slack -2.33 ns (slow), logic power 2.94 mW | setup_slack no |
-| total_power_mw (goal) | 3.0 mW | 4.94 mW (2.01 analog, 2.94 logic) | no |
 | model_agreement, model_dnl, model_precision | | no model yet | no |
 
-CPU time, one thread a run, taken as the wall time of each run in that clean-clone run, where eight single-threaded runs shared the eight cores (`make test` took 97 minutes, 647 CPU-minutes in all, against the 60 minutes and 400 CPU-minutes that CI aims at):
+CPU time, one thread a run, taken as the wall time of each run in that clean-clone run, where eight single-threaded runs shared the eight cores (`make test` took 116 minutes and about 745 CPU-minutes, against the 60 minutes and 400 CPU-minutes that CI aims at; a few design runs shared the machine during its last hour):
 
 | Bench | Runs | Minutes a run | Minutes in all |
 | --- | --- | --- | --- |
-| loop | 6 | 25 to 43 | 189 |
-| taps | 20 | about 6 | 123 |
-| testmode | 3 | 38 to 45 | 122 |
-| convert | 3 | 30 (ss), 32 (ff), 51 (tt) | 113 |
-| supply_step | 1 | 41 | 41 |
-| fine | 6 | about 5 | 29 |
-| pump | 3 | 3 to 5 | 10 |
+| loop | 6 | 29 to 54 | 220 |
+| convert | 3 | 43 (ff), 48 (ss), 70 (tt) | 161 |
+| taps | 20 | 3 to 9 | 125 |
+| testmode | 3 | 39 to 45 | 123 |
+| supply_step | 1 | 55 | 55 |
+| fine | 6 | 6 to 8 | 42 |
+| pump | 3 | 3 to 10 | 18 |
 | leak | 3 | under 1 | 1 |
 
 ## Layout of the repository

@@ -248,7 +248,7 @@ The laps of a locked line are not equal. In the loop run at tt 125 C of 2026-12-
 
 Late flag on a small lag at ss -40 C
 ------------------------------------
-In the clean-clone run of 2026-12-21 10:29 the loop at ss -40 C acquired from -8.5 ns to +275 ps in eight cycles, and then the next reference edge was flagged late although the line lagged by only 275 ps. The late up pulse, which should end at ph15 of lap 15 and so follow the lag, ran for a whole cycle (vctrl rose from 805 to 964 mV), the line came 6 to 12.6 ns fast, and the same happened three times in each window. In the pump branch's run before the detector change (ss -40 C, 08:51) lags of up to 183 ps were injected normally. The detector change drives ri's element through a replica element, which arms the window about 0.2 ns later, and a window run at tt -40 C (08:43) already gave an arming margin of only 0.26 ns. Two faults are seen here. The arming margin at ss -40 C is below 275 ps, and when the late flag sets after fb of the same lap, the late pulse waits for the next lap 15. The arming must come earlier again, and the late pulse must end at the first ph15 after the flag. ``make window-table`` would show both and has not been run.
+In the clean-clone run of 2026-12-21 10:29 the loop at ss -40 C acquired from -8.5 ns to +275 ps in eight cycles, and then the next reference edge was flagged late although the line lagged by only 275 ps. The late up pulse, which should end at ph15 of lap 15 and so follow the lag, ran for a whole cycle (vctrl rose from 805 to 964 mV), the line came 6 to 12.6 ns fast, and the same happened three times in each window. In the loop run with the new pump and the earlier detector (ss -40 C, 08:51) lags of up to 183 ps were injected normally. The detector change drives ri's element through a replica element, which arms the window about 0.2 ns later, and a window run at tt -40 C (08:43) already gave an arming margin of only 0.26 ns. Two faults are seen here. The arming margin at ss -40 C is below 275 ps, and when the late flag sets after fb of the same lap, the late pulse waits for the next lap 15. The arming must come earlier again, and the late pulse must end at the first ph15 after the flag. ``make window-table`` would show both and has not been run.
 
 Pump bench operating point and the order of the netlist
 -------------------------------------------------------

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 """Balance point of the detector and pump: the delay of fb after ri at which a window pumps no net charge."""
-import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from injection import crossings, read_waveform  # noqa: E402
+from injection import crossings, print_figures, read_waveform  # noqa: E402
 
 PERIOD = 10e-9
 BEFORE = 2e-9
@@ -65,10 +64,7 @@ def main():
         print(f"note: fb - ri {delay * 1e12:.1f} ps, charge {charge * 1e15:.3f} fC")
     zero, slope = balance(points)
     figures = {"balance_ps": zero * 1e12, "pump_slope_ua": slope * 1e6}
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite")
-        print(f"{name} = {value:.4g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -124,3 +124,10 @@ def cycle_ratios(errors, low=100e-12, high=2e-9):
         if low <= abs(error) <= high and low <= abs(next_error) <= high:
             ratios.append(next_error / error)
     return ratios
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+        print(f"{name} = {value:.4g}")

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Lock time, static phase error and cycle gain of the loop bench, the worse of its two starts."""
-import math
 import os
 import statistics
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from injection import (LOCK_BAND, LOCK_COUNT, crossings, cycle_ratios, injection_errors,  # noqa: E402
-                       lock_index, mean_error, read_waveform, windows)
+                       lock_index, mean_error, print_figures, read_waveform, windows)
 
 STARTS = 2
 
@@ -68,10 +67,7 @@ def main():
     figures, notes = measure(columns, vdd)
     for note in notes:
         print(f"note: {note}")
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite")
-        print(f"{name} = {value:.4g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

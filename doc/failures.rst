@@ -246,9 +246,19 @@ Line bias disturbed at every injection
 --------------------------------------
 The laps of a locked line are not equal. In the loop run at tt 125 C of 2026-12-21 09:17 the first lap after an injection took 3128 ps and the laps then shortened steadily to 3118 ps by lap 14, and lap 15 took about 20 ps less again, with vctrl constant to 15 uV through the cycle. In the loop run at ss -40 C of 08:51 the laps drifted by 8 to 10 ps across each cycle in the same way. A window run at tt 27 C (vctrl held at 0.7146 V, vbn and vbp added to the saved nodes, 2026-12-21 10:31) shows why. At each injection vbn steps by +2.5 mV and then -2.5 mV and vbp by -3 mV and +2.4 mV, and about 0.5 mV is left, which decays over 15 to 20 ns. Half a millivolt on the starving gates moves the element current by about 0.7 %, about 20 ps a lap. This one mechanism accounts for three faults. The taps drift through the cycle (79.8 ps tap error on the nominal line in the taps run of 08:04). The wait at element 0, and so the kick, depends on the phase error, which adds a gain path with a delay and makes the ss -40 C loop ring. And the first start at ff 125 C comes out 852 ps short. The kick comes from the injection path's elements in ``inject``, which starve from the same vbn and vbp, and from element 0's select switches. The fixes to try are decoupling on vbn and vbp large enough that the time constant is many cycles, so each kick is small and the loop takes up the rest as a static shift, and a bias copy of its own for the injection path. Neither has been built. A first try on the same window run, with vbn's and vbp's decoupling raised from 10 by 10 um to 40 by 40 um of MIM (about 3.2 pF each, 2026-12-21 10:38), cut the drift after an injection from about 20 ps (3183.8 ps falling to 3164 ps over eight laps) to about 5 ps (3168.8 to 3164 ps). It has not been run at the other corners or in the loop.
 
+Larger decoupling on the line's bias
+------------------------------------
+Raising vbn's and vbp's decoupling from 10 by 10 um to 40 by 40 um (about 3.2 pF each) cut the drift after an injection in a window run, but it also delays vbn and vbp behind vctrl by several nanoseconds, inside the reference cycle. In loop runs at tt with that bias (2026-12-21 14:39, both temperatures) the loop stepped from -9.2 ns to +0.9 ns in four cycles at 125 C (the earlier bias: to +0.15 ns), the lag was flagged late, and the next injection was lost, so neither start locked within its window. The total timing error of a kick is its charge over the bias's transconductance, so decoupling only spreads it. The decoupling is back at 10 by 10 um.
+
+Kick from the injection path's own elements
+-------------------------------------------
+Window runs at tt 27 C with vctrl held at 0.7146 V (2026-12-21 15:07) tried each suspected source of the kick on its own. With the pump's mirror on a bias copy of its own nothing changed. With the injection path's five elements (arming, ri's two and sel's) on a bias copy of their own, the laps after an injection were 3172, 3165, 3164 ps and so on, against 3181, 3175, 3171, 3171, 3167 ps on the shared bias, so the drift summed over a cycle fell from about 64 ps to about 20 ps. The loop core now gives the injection path a half-size copy of delay_bias. Cycles that follow a late flag still start 4 mV high on vbn and drift by about 100 ps; that kick does not come from either source.
+
 Late flag on a small lag at ss -40 C
 ------------------------------------
 In the clean-clone run of 2026-12-21 10:29 the loop at ss -40 C acquired from -8.5 ns to +275 ps in eight cycles, and then the next reference edge was flagged late although the line lagged by only 275 ps. The late up pulse, which should end at ph15 of lap 15 and so follow the lag, ran for a whole cycle (vctrl rose from 805 to 964 mV), the line came 6 to 12.6 ns fast, and the same happened three times in each window. In the loop run with the new pump and the earlier detector (ss -40 C, 08:51) lags of up to 183 ps were injected normally. The detector change drives ri's element through a replica element, which arms the window about 0.2 ns later, and a window run at tt -40 C (08:43) already gave an arming margin of only 0.26 ns. Two faults are seen here. The arming margin at ss -40 C is below 275 ps, and when the late flag sets after fb of the same lap, the late pulse waits for the next lap 15. The arming must come earlier again, and the late pulse must end at the first ph15 after the flag. ``make window-table`` would show both and has not been run.
+
+The arming now passes one replica element instead of two, which brings it about 0.2 ns earlier, and the late pulse ends at fb's first edge after the flag, in either direction, through two flip-flops that are held reset while the detector is not blocked. In loop runs at the six pairs with these changes and the injection path's own bias copy (2026-12-21 15:15, first starts to 1.79 us) no injection was flagged late or lost. Each pair came within 250 ps of ri within 0.36 us of enable. tt 125 C then held ten injections in a row within 20 ps, ff -40 C stayed within 18 ps from 1.04 us, and tt -40 C stayed within 30 ps. Three faults remain. ss -40 C rings by up to 250 ps with a period of five to six cycles, ss 125 C settles 17 to 31 ps late and ff 125 C 39 to 71 ps early, so the detector's balance point moves with the corner.
 
 Pump bench operating point and the order of the netlist
 -------------------------------------------------------

@@ -22,19 +22,16 @@ xst clr vdd enable stq stqb vdd vss dffr
 xgo aq stqb gob vdd vss cmos_nor2 wn=0.84 wp=1.68
 xgo2 gob go vdd vss cmos_inv
 
-* arming: the same gates and two replicas as ri and one inverter, so the flip-flops are released only after ri
-* has taken its starting state, and let go only after go has fallen, so the state cannot return to ri. A reference
-* edge before the arming is flagged late by the detector.
+* arming: the same gates as ri, one replica element (its inputs crossed) and three gates, so the flip-flops
+* are released about when ri has taken its starting state, and let go only after go has fallen, so the state
+* cannot return to ri. A reference edge before the arming is flagged late by the detector. With a second
+* replica element, as on ri's path, the arming came 0.26 ns before the reference edge at tt -40 C and a lag
+* of 275 ps was flagged late at ss -40 C.
 xaa gob vss aan vdd vss cmos_nor2 wn=0.84 wp=1.68
 xaab go vss aabn vdd vss cmos_nor2 wn=0.84 wp=1.68
 xaa2 aan aa vdd vss cmos_inv wn=0.84 wp=1.68
 xaab2 aabn aab vdd vss cmos_inv wn=0.84 wp=1.68
-xa0 aa aab vss vdd vss vdd a0 a0b vbn vbp vdd vss delay_element
-xa0l a0 a0l vdd vss tap_buffer                      $ tap buffer and unit inverter, as on a line node
-xa0bl a0b a0bl vdd vss tap_buffer
-xa0i a0l a0li vdd vss cmos_inv
-xa0bi a0bl a0bli vdd vss cmos_inv
-xa1 a0 a0b vss vdd vss vdd a1 a1b vbn vbp vdd vss delay_element
+xa1 aab aa vss vdd vss vdd a1 a1b vbn vbp vdd vss delay_element   $ inputs crossed for the inversion of the element it replaces
 xam a1b notarmed vdd vss cmos_inv wn=0.84 wp=1.68
 xamb a1 a1m vdd vss cmos_inv wn=0.84 wp=1.68          $ the same load on a1
 xarm notarmed armed vdd vss cmos_inv

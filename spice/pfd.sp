@@ -6,9 +6,10 @@ xrpa rp_tap rpb vdd vss cmos_inv
 xrpi rpb rpi vdd vss cmos_inv
 xfbi ph15b fbi vdd vss cmos_inv
 
-* loads that fb's path carries elsewhere: ph15b on the fixed-pulse gate, fbi on the clear gate in inject
-xdrb vdd vdd rpb drb vdd vss cmos_nand3
+* loads that fb's path carries elsewhere: ph15b and fbi on the late flip-flops, fbi on the clear gate in inject
+xdrb rpb vss vss drb drbb vdd vss dffr          $ the late flip-flops' clock on ph15b
 xdri vdd rpi vdd dri vdd vss cmos_nand3 wn=1.26 wp=0.84
+xdre rpi vss vss dre dreb vdd vss dffr          $ and on fbi
 
 * window gate, the same nand3 on both, opened two gates after sel
 * rpi rests high with ri and must have fallen before the gate opens. When ri and sel took their states from
@@ -77,7 +78,7 @@ xlr rirb rirbn vdd vss cmos_inv
 xlt ref_late rirbn enable late lateb vdd vss dffr
 
 * block the detector from then until the next injection is done, and give up instead from the late reference
-* edge until ph15 rises in lap 15, which is the line's lag. A pulse that began only at sel was 0.8 ns whatever
+* edge until fb's next edge (below). A pulse that began only at sel was 0.8 ns whatever
 * the lag, and a slow line crept in by 2 mV of vctrl every other cycle.
 xhd1 sel sd1 vdd vss cmos_inv
 xhd2 sd1 sd2 vdd vss cmos_inv
@@ -88,7 +89,15 @@ xhrb2 hrbn hrb vdd vss cmos_inv
 xhold sd4 late hrb hold holdb vdd vss dffr      $ clocked after its reset lets go, so the window's own edge sets it
 xbk1 late hold blockb vdd vss cmos_nor2
 xbk2 blockb block vdd vss cmos_inv
-xx block sel ph15b xb vdd vss cmos_nand3
+xx block sel lendn xb vdd vss cmos_nand3
+* The late pulse ends for good at the first edge of fb after the flag, in either direction: at fb's rise, which
+* is the line's lag, or, where fb had already risen when the flag set, at its fall half a lap later. While the
+* line waits at element 0 for the next reference edge its taps settle low, and a pulse gated by ph15 low alone
+* stayed on for the rest of the cycle, which took vctrl from 805 to 964 mV at ss -40 C. Both flip-flops are
+* held reset while the detector is not blocked.
+xler fbi vdd block lendr lendrb vdd vss dffr
+xlef ph15b vdd block lendf lendfb vdd vss dffr
+xlen lendr lendf lendn vdd vss cmos_nor2
 xlp late sd1 lpb vdd vss cmos_nand2
 
 * estimated wire loads

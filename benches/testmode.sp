@@ -53,9 +53,10 @@ save v(vdd) v(fb) v(ri) v(enable) v(test_mode) v(tm_con) v(vctrl) v(atest)
 * The run pauses 3 ns after each reference edge from the second on and reads the injection it made. Each
 * stage ends once ten injections in a row lie within 20 ps, and test mode is switched 22 ns later, half a
 * cycle after that injection. In test mode only the injections after vctrl is connected to the pad count.
-* A stage that shows no lock within 2 us ends the run. The run reads the band as 19.8 ps, because its
-* measurements and the script's interpolate differently by a few hundredths of a picosecond, and at ss a
-* reading of -20.00 ps here was -20.01 ps in the script.
+* A relock stage that shows no lock within 2 us, the row's limit, ends the run, and so does a first stage
+* that shows none within 1 us of its start at the corner's lock voltage, where no figure is read. The run
+* reads the band as 19.8 ps, because its measurements and the script's interpolate differently by a few
+* hundredths of a picosecond, and at ss a reading of -20.00 ps here was -20.01 ps in the script.
 let check = 68n
 let stage = 0
 let stage_start = 10n
@@ -131,8 +132,12 @@ while check < 6.2u
     end
     let stage = stage + 1
   end
-  if check - stage_start > 2u
-    echo "stage $&stage shows no lock within 2 us"
+  let stage_limit = 2u
+  if stage = 0
+    let stage_limit = 1u
+  end
+  if check - stage_start > stage_limit
+    echo "stage $&stage shows no lock within $&stage_limit s"
     break
   end
   let check = check + 50n

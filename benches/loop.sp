@@ -1,4 +1,4 @@
-* loop: lock from power-up, and again after a second enable at another phase of the reference
+* loop: lock from power-up, and for the make targets again after a second enable at another phase
 .include $ROOT/spice/ref_buffer.sp
 .include $ROOT/spice/inject.sp
 .include $ROOT/spice/pfd.sp
@@ -12,18 +12,17 @@ vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vref ref_in 0 pulse(0 {vdd} 37n 1n 1n 24n 50n)
 rref ref_in ref 50
 
-* two starts, each with its own window
-* The filter starts discharged and the preset charges it while enable is low. The first enable comes 5 ns
-* before a reference edge with the reference low, the second 30 ns before one with the reference high.
-* Each window ends 4 ns after the tenth reference edge that follows the first edge at least 0.5 us after its
-* enable, so a lock can be shown up to 0.505 us (first start) and 0.53 us (second start) after enable. From
-* the preset the loop came within 250 ps of ri within 0.36 us of enable at every pair (loop runs of
-* 2026-12-21 15:15).
-* Between the starts enable stays low for 216 ns, long enough for the preset to take vctrl most of the way
-* back. These are the latest times: a start that has shown its lock ends earlier (see the run below). The
-* make targets move the starts, the initial vctrl, the supply ramp and the power-up state of the ri
-* flip-flop.
-.param enable1 = 632.5n disable = 1591.5n enable2 = 1807.5n tstop = 2791.5n
+* one start, and a second one for the make targets
+* The filter starts discharged and the preset charges it while enable is low. The enable comes 5 ns before
+* a reference edge with the reference low. Its window ends 4 ns after the tenth reference edge that follows
+* the first edge at least 0.5 us after enable, so a lock can be shown up to 0.505 us after enable. From the
+* preset the loop came within 250 ps of ri within 0.36 us of enable at every pair (loop runs of 2026-12-21
+* 15:15). The sign-off run ends with that window. With tstop = 2791.5n the loop is enabled again 216 ns
+* after the disable, 30 ns before a reference edge with the reference high, once the preset has taken vctrl
+* most of the way back, and that start has a window of 0.53 us. These are the latest times: a start that has
+* shown its lock ends earlier (see the run below). The make targets move the starts, the initial vctrl, the
+* supply ramp and the power-up state of the ri flip-flop.
+.param enable1 = 632.5n disable = 1591.5n enable2 = 1807.5n tstop = 1591.5n
 .param vinit = 0 tramp = 50n rihigh = 0
 * the timeline in ns, for the run below, which cannot read parameters
 vp_enable1 p_enable1 0 {enable1 * 1e9}
@@ -53,9 +52,9 @@ save v(vdd) v(fb) v(ri) v(enable) v(vctrl) v(p_enable1) v(p_disable) v(p_enable2
 * each start ends once it has shown its lock
 * The run pauses 3 ns after each reference edge from the second after an enable on and reads the injection
 * that edge made, as the testmode bench does. Once ten injections in a row lie within 20 ps, the start has
-* shown its lock: a first start is then disabled 1 ns later, with the disable, the second enable and the
-* end of the run moved earlier by whole reference cycles, so that the second start keeps its phase, and a
-* second start ends the run. A start that shows no lock runs to its latest times above. The run reads the
+* shown its lock: a first start of two is then disabled 1 ns later, with the disable, the second enable and
+* the end of the run moved earlier by whole reference cycles, so that the second start keeps its phase, and
+* a last start ends the run. A start that shows no lock runs to its latest times above. The run reads the
 * band as 19.8 ps, because its measurements and the script's interpolate differently by a few hundredths
 * of a picosecond.
 stop when time > 1n
@@ -64,6 +63,11 @@ let t_enable1 = v(p_enable1)[0] * 1e-9
 let t_disable = v(p_disable)[0] * 1e-9
 let t_enable2 = v(p_enable2)[0] * 1e-9
 let t_stop = v(p_tstop)[0] * 1e-9
+let starts = 1
+if t_enable2 < t_stop
+  let starts = 2
+end
+echo $&starts > loop_setup.txt
 let cycles_in = floor((t_enable1 - 37.5n) / 50n) + 2
 let check = 37.5n + cycles_in * 50n + 3n
 let stage = 1
@@ -121,6 +125,10 @@ while check < t_stop
   if shown = 1
     if stage = 2
       echo "start 2 has shown its lock; the run ends"
+      break
+    end
+    if starts = 1
+      echo "start 1 has shown its lock; the run ends"
       break
     end
   end

@@ -188,7 +188,8 @@ end
 * The loop's own first reference cycle from the ring's lock voltage corrects for the loop line's loads
 * and mismatch. A second first cycle from the corrected voltage gives a secant step on the loop's own
 * error, because the lap's slope curves too much over the first step for the ring's slope to land within
-* the lock band.
+* the lock band. ri's rises count from 0.5 ns, after the operating point, from which ri crosses mid-rail
+* at once; counted from there, the first cycle read 30 to 41 ns late and the secant left the lock band.
 setplot const
 let loop_start = 0
 let vprior = 0
@@ -206,8 +207,8 @@ if vring_lock > 0
       let ri_first = -1
       let ri_second = -1
       let fb_lap15 = -1
-      meas tran ri_first when v(ri)=$&half rise=1
-      meas tran ri_second when v(ri)=$&half rise=2
+      meas tran ri_first when v(ri)=$&half rise=1 td=0.5n
+      meas tran ri_second when v(ri)=$&half rise=2 td=0.5n
       if ri_first > 0
         meas tran fb_lap15 when v(fb)=$&half rise=16 td=$&ri_first
       end

@@ -27,7 +27,7 @@ vlow low 0 0
 * line, injection and detector; the pump loads up and dn and pumps into the source that holds vctrl
 xbias vctrl vbn vbp vdd 0 delay_bias
 xref ref ref_int ref_copy ref_late vdd 0 ref_buffer
-* the injection path's five elements starve from a half-size bias copy of their own: they switch once a cycle,
+* the injection path's four elements starve from a half-size bias copy of their own: they switch once a cycle,
 * and on the line's bias their kick left the laps after each injection up to 18 ps long, decaying over the
 * cycle (window runs of 2026-12-21 15:07, doc/failures.rst)
 xbias_inj vctrl vbn_inj vbp_inj vdd 0 delay_bias s=0.5

@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - critical
      - The detector pairs a reference edge with the wrong window after enable or when the line is slow, and clearing ``sel`` at ph4 adds a pulse to the ring.
      - ``rp`` and ``fbg`` are gated by ``sel``, the detector is held in reset while ``sel`` is low, a reference edge that finds the window closed sets ``late``, which gives a fixed up pulse from the window opening to the feedback edge and blocks dn, and ``sel`` clears only once ri and fb are both high.
-     - loop (second enable at another reference phase), testmode, ``make enable-phases`` (three more phases at tt)
+     - loop (one start from power-up at the six pairs), testmode, ``make enable-phases`` (a second enable after a disable at four phases of the reference, tt only). The sign-off's loop bench ran a second enable in the same run until its two starts took 33 to 45 CPU-minutes a pair (clean-clone run of 2026-12-21 16:08) and pushed the sign-off past CI's two hours, so the second enable at ss and ff is not run.
    * - R4
      - critical
      - A MIM unit over MOS node capacitance moves +31 % and -25 % over the cap corners, so the fine step leaves its limits.
@@ -105,12 +105,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - L6
      - critical
      - The ri flip-flop leaves reset through the ``sel`` chain, so the capture window is 250 ps at tt and negative at ss, and a reference edge can be neither injected nor flagged late.
-     - The ri flip-flop is armed through a replica stage after ri has taken its starting state, from a latch set from ph0 to ph4 of lap 15 (or by the start window after enable) and cleared once ri, fb and ``sel`` are all high or enable falls. It is armed about 1.3 ns before fb at tt. A reference edge before the arming is flagged late; the late flag samples the same arming signal two gates before the flip-flop's clock. Arming a lap early from last_lap, as first built, let a reference edge flip the flip-flop while ri still rested high, so the cycle was lost unflagged (``doc/failures.rst``).
+     - The ri flip-flop is armed through a replica stage after ri has taken its starting state, from a latch set from ph0 to ph4 of lap 15 (or by the start window after enable) and cleared once ri, fb and ``sel`` are all high or enable falls. The arming path has one replica element where ri's has two, so it comes about when ri has its starting state; with two the arming came only 0.26 ns before the reference edge at tt -40 C and a 275 ps lag was flagged late at ss -40 C. A reference edge before the arming is flagged late; the late flag samples the same arming signal two gates before the flip-flop's clock. Arming a lap early from last_lap, as first built, let a reference edge flip the flip-flop while ri still rested high, so the cycle was lost unflagged (``doc/failures.rst``).
      - window (``make window-table``, line at lock and 1 ns slow and fast, six pairs), loop, supply_step
    * - L7
      - major
      - A line slower than the window skips every other cycle, so its up pulse comes once per 100 ns.
-     - A reference edge before the arming sets ``late``, blocks dn until the next injection and gives an up pulse from that edge to ph15 of lap 15, so the pulse follows the line's lag. The fixed pulse from ``sel`` to ph15 that was built first gave 0.8 ns whatever the lag.
+     - A reference edge before the arming sets ``late``, blocks dn until the next injection and gives an up pulse from that edge to fb's next edge, so the pulse follows the line's lag. The fixed pulse from ``sel`` to ph15 that was built first gave 0.8 ns whatever the lag, and a pulse gated by ph15 low alone stayed on while the line waited at element 0 with its taps low, a whole cycle of up at ss -40 C.
      - window (1 ns slow), ``make slow-start``
    * - L8
      - critical

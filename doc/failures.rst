@@ -252,7 +252,7 @@ Raising vbn's and vbp's decoupling from 10 by 10 um to 40 by 40 um (about 3.2 pF
 
 Kick from the injection path's own elements
 -------------------------------------------
-Window runs at tt 27 C with vctrl held at 0.7146 V (2026-12-21 15:07) tried each suspected source of the kick on its own. With the pump's mirror on a bias copy of its own nothing changed. With the injection path's five elements (arming, ri's two and sel's) on a bias copy of their own, the laps after an injection were 3172, 3165, 3164 ps and so on, against 3181, 3175, 3171, 3171, 3167 ps on the shared bias, so the drift summed over a cycle fell from about 64 ps to about 20 ps. The loop core now gives the injection path a half-size copy of delay_bias. Cycles that follow a late flag still start 4 mV high on vbn and drift by about 100 ps; that kick does not come from either source.
+Window runs at tt 27 C with vctrl held at 0.7146 V (2026-12-21 15:07) tried each suspected source of the kick on its own. With the pump's mirror on a bias copy of its own nothing changed. With the injection path's five elements (two in the arming, ri's two and sel's) on a bias copy of their own, the laps after an injection were 3172, 3165, 3164 ps and so on, against 3181, 3175, 3171, 3171, 3167 ps on the shared bias, so the drift summed over a cycle fell from about 64 ps to about 20 ps. The loop core now gives the injection path a half-size copy of delay_bias. Cycles that follow a late flag still start 4 mV high on vbn and drift by about 100 ps; that kick does not come from either source.
 
 Late flag on a small lag at ss -40 C
 ------------------------------------

@@ -27,12 +27,12 @@ testmode-pad-low: logic
 loop-slow-start: logic
 	signoff sim $(SIGNOFF_CONFIG) loop --corner tt --at temp=27 --at enable1=60n --at vinit=0.7 --out build/slow_start | tee build/slow_start.log
 
-# loop at tt with its second start at three more phases of the reference (42.5, 17.5 and 5 ns before an edge)
+# loop at tt with a second start at four phases of the reference (42.5, 30, 17.5 and 5 ns before an edge)
 loop-enable-phases: logic
-	signoff sim $(SIGNOFF_CONFIG) loop --corner tt --at temp=27 --at enable2=1795n,1820n,1832.5n -j $(BENCH_CORES) --out build/enable_phases | tee build/enable_phases.log
+	signoff sim $(SIGNOFF_CONFIG) loop --corner tt --at temp=27 --at tstop=2791.5n --at enable2=1795n,1807.5n,1820n,1832.5n -j $(BENCH_CORES) --out build/enable_phases | tee build/enable_phases.log
 
 # loop at tt with ri powered up high on a fast supply, and with the first disable while ri is high after the
 # injection at the reference edge of 1587.5 ns
 loop-ri-high-start: logic
-	signoff sim $(SIGNOFF_CONFIG) loop --corner tt --at temp=27 --at rihigh=1 --at tramp=1n --out build/ri_high_start | tee build/ri_high_start.log
-	signoff sim $(SIGNOFF_CONFIG) loop --corner tt --at temp=27 --at disable=1588.6n --out build/disable_after_injection | tee build/disable_after_injection.log
+	signoff sim $(SIGNOFF_CONFIG) loop --corner tt --at temp=27 --at tstop=2791.5n --at rihigh=1 --at tramp=1n --out build/ri_high_start | tee build/ri_high_start.log
+	signoff sim $(SIGNOFF_CONFIG) loop --corner tt --at temp=27 --at tstop=2791.5n --at disable=1588.6n --out build/disable_after_injection | tee build/disable_after_injection.log

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock time, static phase error and cycle gain of the loop bench, the worse of its two starts."""
+"""Lock time, static phase error and cycle gain of the loop bench, the worst of its starts."""
 import os
 import statistics
 import sys
@@ -8,16 +8,22 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from injection import (LOCK_BAND, LOCK_COUNT, crossings, cycle_ratios, injection_errors,  # noqa: E402
                        lock_index, mean_error, print_figures, read_waveform, windows)
 
-STARTS = 2
+def read_starts(path):
+    """The number of starts that the deck wrote into loop_setup.txt."""
+    with open(path) as handle:
+        fields = handle.read().split()
+    if len(fields) != 1 or float(fields[0]) not in (1.0, 2.0):
+        raise ValueError(f"{path}: expected the number of starts, 1 or 2")
+    return int(float(fields[0]))
 
 
-def measure(columns, vdd):
+def measure(columns, vdd, expected=2):
     """Figures and notes from the waveform. A figure that a start cannot show is left out, with a note."""
     level = vdd / 2
     time = columns["time"]
     starts = windows(time, columns["v(enable)"], level)
-    if len(starts) != STARTS:
-        raise ValueError(f"the bench enables the loop {len(starts)} times, expected {STARTS}")
+    if len(starts) != expected:
+        raise ValueError(f"the bench enables the loop {len(starts)} times, expected {expected}")
     fb_edges = crossings(time, columns["v(fb)"], level)
     ri_edges = crossings(time, columns["v(ri)"], level)
 
@@ -63,8 +69,9 @@ def measure(columns, vdd):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
+    expected = read_starts(os.path.join(folder, "loop_setup.txt"))
     columns = read_waveform(os.path.join(folder, "loop_wave.txt"), ("v(fb)", "v(ri)", "v(enable)"))
-    figures, notes = measure(columns, vdd)
+    figures, notes = measure(columns, vdd, expected)
     for note in notes:
         print(f"note: {note}")
     print_figures(figures)

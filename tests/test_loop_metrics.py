@@ -134,9 +134,21 @@ def test_pairs_across_a_skipped_cycle_are_not_ratios():
     assert injection.cycle_ratios(errors) == pytest.approx([0.5, 0.5])
 
 
-def test_one_start_fails():
+def test_one_start_where_two_are_expected_fails():
     with pytest.raises(ValueError):
         loop_metrics.measure(loop_columns([(10e-9, None, 20e-9, settle_after(3))], 1e-6), 1.8)
+
+
+def test_two_starts_where_one_is_expected_fail():
+    with pytest.raises(ValueError):
+        loop_metrics.measure(two_starts(settle_after(3), settle_after(3)), 1.8, expected=1)
+
+
+def test_one_start_gives_its_own_figures():
+    data = loop_columns([(100e-9, None, 105e-9, settle_after(4))], 105e-9 + 17 * T_REF)
+    figures, _ = loop_metrics.measure(data, 1.8, expected=1)
+    assert figures["lock_time_us"] == pytest.approx((5e-9 + 5 * T_REF) * 1e6, abs=1e-6)
+    assert figures["cycle_gain"] == pytest.approx(0.5, abs=1e-3)
 
 
 def run_script(folder):
@@ -146,26 +158,48 @@ def run_script(folder):
 
 def test_script_prints_figures(tmp_path):
     write_wrdata(tmp_path / "loop_wave.txt", two_starts(settle_after(6), settle_after(3)))
+    (tmp_path / "loop_setup.txt").write_text("2\n")
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
     lines = [line for line in result.stdout.splitlines() if not line.startswith("note:")]
     assert lines == ["lock_time_us = 0.355", "phase_error_ps = 0.25", "cycle_gain = 0.5"]
 
 
+def test_script_reads_one_start(tmp_path):
+    write_wrdata(tmp_path / "loop_wave.txt", loop_columns([(100e-9, None, 105e-9, settle_after(6))],
+                                                          105e-9 + 19 * T_REF))
+    (tmp_path / "loop_setup.txt").write_text("1\n")
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "lock_time_us = 0.355" in result.stdout.splitlines()
+
+
 def test_missing_file_fails(tmp_path):
+    (tmp_path / "loop_setup.txt").write_text("2\n")
+    assert run_script(tmp_path).returncode != 0
+
+
+@pytest.mark.parametrize("text", ["", "3\n", "two\n", "1 2\n"])
+def test_missing_or_garbled_start_count_fails(tmp_path, text):
+    write_wrdata(tmp_path / "loop_wave.txt", two_starts(settle_after(6), settle_after(3)))
+    if text:
+        (tmp_path / "loop_setup.txt").write_text(text)
     assert run_script(tmp_path).returncode != 0
 
 
 def test_garbled_file_fails(tmp_path):
+    (tmp_path / "loop_setup.txt").write_text("2\n")
     (tmp_path / "loop_wave.txt").write_text("time v(fb) v(ri) v(enable)\n0 0 0\n")
     assert run_script(tmp_path).returncode != 0
 
 
 def test_missing_column_fails(tmp_path):
+    (tmp_path / "loop_setup.txt").write_text("2\n")
     (tmp_path / "loop_wave.txt").write_text("time v(fb) v(ri)\n0 0 0\n1e-9 0 0\n")
     assert run_script(tmp_path).returncode != 0
 
 
 def test_not_a_number_fails(tmp_path):
+    (tmp_path / "loop_setup.txt").write_text("2\n")
     (tmp_path / "loop_wave.txt").write_text("time v(fb) v(ri) v(enable)\n0 0 0 0\n1e-9 nan 0 0\n")
     assert run_script(tmp_path).returncode != 0

@@ -43,8 +43,8 @@ More targets run single benches outside the sign-off. Their results are recorded
 | `make crossed` | the block benches at crossed corners (slow and cold at 1.98 V, fast and hot at 1.62 V, passives against transistors, sf and fs) |
 | `make preset` | the preset alone at tt, ss and ff, charging vctrl from 0 V with enable low |
 | `make slow-start` | the loop bench at tt from a line slowed to vctrl = 0.7 V and enabled at once, without the preset |
-| `make enable-phases` | the loop bench at tt with its second start at three more phases of the reference |
-| `make ri-high-start` | the loop bench at tt with the ri flip-flop powered up high, and again with the first disable while ri is high after an injection |
+| `make enable-phases` | the loop bench at tt with a second start after a disable, at four phases of the reference (the sign-off's loop bench runs one start) |
+| `make ri-high-start` | the loop bench at tt with the ri flip-flop powered up high, and again with the first disable while ri is high after an injection, each with a second start |
 | `make testmode-pad-low` | the testmode bench at tt, ss and ff with the pad starting at vss, the rail the sign-off run does not enter from |
 | `make taps-samples` | the taps row's 20 mismatch samples at tt, two runs at a time |
 
@@ -77,6 +77,8 @@ The block benches below show the loop core before any loop run. The ring figures
 | ff 125 C | 0.675 | 225 | 1.02 | 33.5 | 0.08 | -0.05 | 0.56 |
 
 G = Icp K_T / C with the 15 pF filter (16.9 pF at ss, 13.4 pF at ff). K_T spreads by 5.2 over the pairs, because the element's unstarved delay takes most of the lap at ss. The pump's current is a fixed fraction of the line's bias current plus a corner sense, which adds a current where the transistors are slow and nothing at ff, so G stays between 0.51 and 0.65. The pump's supply current at tt, 27 C and lock rose from 214 uA to 308 uA with the sense (gain runs of 08:03 and 09:24). The pump bench (``signoff sim signoff/zamtofstamp.toml pump --corner CORNER``, 2026-12-21 08:44 to 08:54) gives phase margins of 78.6 (tt), 81.1 (ss) and 72.0 degrees (ff), the replica loop the worst at each.
+
+The injection path's four elements (the arming replica, ri's two and sel's) starve from a half-size copy of the line's bias. They switch once a cycle, and on the line's own bias their kick made the laps after each injection up to 18 ps long, decaying over the cycle (window runs of 2026-12-21 15:07, `doc/failures.rst`). The arming passes one replica element where ri's path has two, and a late flag's up pulse ends at fb's first edge after the flag.
 
 With the line held at its lock voltage and equal edges on ri and fb, the detector and pump pump no net charge with fb 24.9 ps (tt -40 C) and 24.2 ps (ff 125 C) before ri (balance bench runs of 2026-12-21 10:02, the deck that `make balance-table` runs at the six pairs; the other pairs were not run), so the balance no longer moves with the corner.
 

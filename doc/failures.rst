@@ -234,6 +234,14 @@ Tap edges drifting through the reference cycle
 ----------------------------------------------
 A taps deck that starts at the corner's lock voltage and scores the first cycle whose two injections lie within 20 ps (run of 2026-12-21 08:04 at tt, no mismatch, injections at +2.2 and -12.4 ps) gave 79.8 ps against the 40 ps row. The tap edges drift steadily through the cycle, from +17 ps in lap 1 to -53 to -80 ps in lap 15, so each lap is about 5 ps shorter than the one before. A disturbance of the line's bias by the pump pulse at injection, recovering over the cycle, would do this, but vbn and vbp were not saved in that run. Four mismatch samples of the same deck that locked gave 82.6 to 157.5 ps, and in others the line started 1 to 1.4 ns late and the reference edge was not injected (as in L6). That deck stands outside the sign-off for now because of its cost.
 
+Taps start-voltage search counting a rise at the operating point
+----------------------------------------------------------------
+In the sign-off's taps deck the loop's first cycle, which steers the main run's start voltage, read 30 to 41 ns late in every sample (clean-clone runs of 2026-12-21 10:29 and 16:08), so the secant took the start voltage to 1.4 to 1.7 V and no cycle came near lock. ri crosses mid-rail at 30 fs, as the operating point leaves it there, and that crossing was counted as the first injection. Counted from 0.5 ns, the first cycle at the ring's lock voltage (0.7157 V) read -5.6 ns and the secant's second step -1.56 ns, and the main run from 0.680 V injected at +376 ps and measured one injection only (taps run at tt without mismatch, 2026-12-21 16:52), so the row still has no figure. The loop's line runs about 11 % faster than the search ring at the same control voltage in its first cycle after enable, which the start kick on the line's bias (above) would explain and which has not been checked.
+
+The testmode deck counts the same false rise
+--------------------------------------------
+The testmode deck reads each injection during the run and counts ri's rises from time zero. At tt and ss the operating point leaves ri just below mid-rail, so its first crossing, at a few femtoseconds, is counted as the first injection and every later error is read against the wrong fb edge. In the clean-clone runs of 2026-12-21 10:29 and 16:59 the first stage therefore read no injection at tt and ss and never entered test mode, while at ff it read -1.8 ns, +0.72 ns and so on. The convert deck now counts from enable, and the testmode deck needs the same change; it was found after the last clean-clone run had started and is not made yet.
+
 Loop inside the whole converter
 -------------------------------
 In whole-converter runs at tt (convert run of 2026-12-21 08:08 and supply_step run of 08:11, both before the pump and detector changes) the loop settled with fb 20 to 70 ps ahead of ri and wandered between -52 and +18 ps during conversions, while the loop core alone stayed within about 20 ps. The hit channels' load on vctrl or on the taps is suspected and has not been checked.
@@ -252,7 +260,7 @@ Raising vbn's and vbp's decoupling from 10 by 10 um to 40 by 40 um (about 3.2 pF
 
 Kick from the injection path's own elements
 -------------------------------------------
-Window runs at tt 27 C with vctrl held at 0.7146 V (2026-12-21 15:07) tried each suspected source of the kick on its own. With the pump's mirror on a bias copy of its own nothing changed. With the injection path's five elements (two in the arming, ri's two and sel's) on a bias copy of their own, the laps after an injection were 3172, 3165, 3164 ps and so on, against 3181, 3175, 3171, 3171, 3167 ps on the shared bias, so the drift summed over a cycle fell from about 64 ps to about 20 ps. The loop core now gives the injection path a half-size copy of delay_bias. Cycles that follow a late flag still start 4 mV high on vbn and drift by about 100 ps; that kick does not come from either source.
+Window runs at tt 27 C with vctrl held at 0.7146 V (2026-12-21 15:07) tried each suspected source of the kick on its own. With the pump's mirror on a bias copy of its own nothing changed. With the injection path's five elements (two in the arming, ri's two and sel's) on a bias copy of their own, the laps after an injection were 3172, 3165, 3164 ps and so on, against 3181, 3175, 3171, 3171, 3167 ps on the shared bias, so the drift summed over a cycle fell from about 64 ps to about 20 ps. The loop core now gives the injection path a half-size copy of delay_bias (inject_bias). Cycles that follow a late flag still start 4 mV high on vbn and drift by about 100 ps; that kick does not come from either source.
 
 Late flag on a small lag at ss -40 C
 ------------------------------------
@@ -262,4 +270,4 @@ The arming now passes one replica element instead of two, which brings it about 
 
 Pump bench operating point and the order of the netlist
 -------------------------------------------------------
-In the clean-clone run of 2026-12-21 10:29 the pump bench printed no phase margin at ss. With the pad's precharge path on, gmin and source stepping both failed, ngspice fell back on a transient operating point, and the loop gain from there never crossed unity. The pump core's netlist differed from the one the pump runs of 08:44 to 08:54 had passed on only in the place of one device line (the up mirror's diode), so the operating-point search depends on the order in which the devices are read. More iterations with finer gmin and source steps lost the tt margin as well, and a shunt resistance on every node or the KLU solver did not help at ss. With the earlier order restored the bench gives 78.6 (tt), 81.1 (ss) and 72.0 degrees (ff) again (runs of 2026-12-21 12:22). The bench still needs nodesets for the corner sense's nodes, or a start from a settled transient, so that its result does not hang on the netlist's order.
+In the clean-clone run of 2026-12-21 10:29 the pump bench printed no phase margin at ss. With the pad's precharge path on, gmin and source stepping both failed, ngspice fell back on a transient operating point, and the loop gain from there never crossed unity. The pump core's netlist differed from the one the pump runs of 08:44 to 08:54 had passed on only in the place of one device line (the up mirror's diode), so the operating-point search depends on the order in which the devices are read. More iterations with finer gmin and source steps lost the tt margin as well, and a shunt resistance on every node or the KLU solver did not help at ss. With the earlier order restored the bench gives 78.6 (tt), 81.1 (ss) and 72.0 degrees (ff) again (runs of 2026-12-21 12:22). It happened again in the clean-clone run of 2026-12-21 16:59, where delay_bias had been written with a size parameter (its widths as expressions such as {60*s}, the same devices at s = 1): the pad-precharge operating point at ss fell back on a transient solution and no margin was printed, while with delay_bias's earlier text the bench gave 81.1 degrees at ss (run of 2026-12-21 18:05). The half-size copy for the injection path is therefore a cell of its own (inject_bias) and delay_bias keeps its text. The bench still needs nodesets for the corner sense's nodes, or a start from a settled transient, so that its result does not hang on the netlist's text.

@@ -84,39 +84,41 @@ With the line held at its lock voltage and equal edges on ri and fb, the detecto
 
 ## Results
 
-All figures are schematic, since no block is drawn yet. Unless a row says otherwise they come from one run of `.ci/run` on a clean clone of commit 95fab60 with an empty HOME, started 2026-12-21 10:29 (8 cores, `signoff run -j 8`), whose verdict was SIGNOFF FAIL because the pump bench printed no phase margin at ss. There the operating point for the pad-precharge loop fell back on a transient solution whose loop gain never crossed unity. It depends on the order of the devices in `pump_core`, and with the order of the first corner-sense netlist restored the pump bench gives a margin at every corner again (runs of 2026-12-21 12:22, figures below, `doc/failures.rst`). Rows that are not met stand in `signoff/pending` with their reasons.
+All figures are schematic, since no block is drawn yet. Unless a row says otherwise they come from one run of `.ci/run` on a clean clone of commit 7a869e4 with an empty HOME, started 2026-12-21 16:59 (8 cores, `signoff run -j 8`). Its verdict was SIGNOFF FAIL for two faults that are mended in the tree as it stands. The pump bench printed no phase margin at ss, because its operating point with the pad precharging depends on the netlist's text and delay_bias had been written with a size parameter; delay_bias has its earlier text again and the injection path's half-size copy is its own cell (pump runs of 2026-12-21 18:10 below). And the loop and convert runs read each injection during the run, and the last search for the next one ends without a find, which voids a run's figures unless the bench lists it as may_fail; the two benches now list it. The loop and convert figures below are the scripts' output on that run's waveforms. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Met |
 | --- | --- | --- | --- |
-| lock_time (loop, three corners at -40 C and 125 C) | 2.0 us | tt 125 C first start 0.506 us; no other start shows ten injections in a row within 20 ps (settled errors -27 to +26 ps at tt -40 C, +26 to +40 ps at ss 125 C, -43 to +23 ps at ff -40 C, -17 to +53 ps at ff 125 C); at ss -40 C a 275 ps lag is flagged late and the loop is thrown a cycle off | no |
-| static_phase_error (loop) | 20 ps | none, since no pair shows a lock in both windows (mean 4.2 ps over the locked first start at tt 125 C) | no |
-| loop_stability (loop) | 1.0 | 0.49 (tt 125 C), 0.24 (ss -40 C), 0.62 (ss 125 C), 0.88 (ff 125 C); not printed at tt -40 C and ff -40 C, where acquisition leaves only one pair of errors between 100 ps and 2 ns | no |
-| pump_stability (pump) | 60 deg | 78.6 (tt), 81.1 (ss), 72.0 (ff), the replica loop the worst at each (pump runs of 2026-12-21 12:22 on the present tree; in the clean-clone run none at ss) | yes |
-| tap_position (taps, 20 mismatch samples, tt) | 40 ps | none: the start-voltage search does not bring the loop near lock | no |
-| fine_lsb_min (fine) | 19.53 ps | 20.37 (tt -40 C), 16.02 (tt 125 C), 24.01 (ss -40 C), 15.77 (ss 125 C), 16.34 (ff -40 C), 16.97 (ff 125 C) | no |
-| fine_lsb_max (fine) | 29.30 ps | 28.20, 19.17, 26.63, 17.40, 22.72, 19.21 (same order) | yes |
-| convert_typical (convert, tt) | 60 ps | none: one of six conversions started in a cycle in lock (27.3 ns, code 1117, error -42.5 ps); raw errors -57.0 to +24.7 ps, codes 203, 324, 562, 1117, 2709, 6553 | no |
-| conversion_error (convert) | 60 ps | none at any corner; raw errors from starts out of lock -48.6 to +240.9 ps (ss) and -2557 to +2243 ps (ff) | no |
-| power (convert, tt) | 3.0 mW | 2.22 mW | yes |
-| supply_step (tt) | 150 ps | none: one of three conversions started in lock (the -20 mV step, code 3968, 75.0 ps from the offset); codes 3957 (twin) and 3970 (+20 mV) | no |
-| test_pad, test_relock (testmode) | 5 mV, 2 us | none: no lock shown before test mode at any corner | no |
-| mux_leakage (leak, 125 C) | 1 nA | 0.601 (tt), 0.077 (ss), 0.079 (ff) | yes |
+| lock_time (loop, one start from the preset, three corners at -40 C and 125 C) | 2.0 us | ff -40 C 0.356 us; no other pair shows ten injections in a row within 20 ps by 0.505 us after enable (tt 125 C ends within -11.5 to +25.3 ps, tt -40 C within -28.5 to +17.3 ps, ss 125 C settles 17 to 31 ps late, ff 125 C 39 to 71 ps early, ss -40 C rings by up to 180 ps) | no |
+| static_phase_error (loop) | 20 ps | 0.84 ps at ff -40 C, none at the other pairs | no |
+| loop_stability (loop) | 1.0 | 0.86 (tt 125 C), 0.37 (ss -40 C), 0.55 (ss 125 C); not printed at tt -40 C, ff -40 C and ff 125 C, where acquisition leaves only one pair of errors between 100 ps and 2 ns | no |
+| pump_stability (pump) | 60 deg | 78.6 (tt), 81.1 (ss), 72.0 (ff), the replica loop the worst at each (pump runs of 2026-12-21 18:10 on the present tree; in the clean-clone run none at ss) | yes |
+| tap_position (taps, 20 mismatch samples, tt) | 40 ps | none: the main run's injections lie 183 ps to 47 ns off | no |
+| fine_lsb_min (fine) | 19.53 ps | 20.37 (tt -40 C), 16.02 (tt 125 C), 23.00 (ss -40 C), 15.47 (ss 125 C), 18.37 (ff -40 C), 14.74 (ff 125 C) | no |
+| fine_lsb_max (fine) | 29.30 ps | 28.20, 19.17, 27.37, 17.51, 23.64, 19.71 (same order) | yes |
+| convert_typical (convert, tt) | 60 ps | none: one of six conversions started in a cycle in lock (66.1 ns, code 2709, 24.7 ps from the 13.02 ps offset); codes 203, 322, 563, 1117, 2709, 6555 | no |
+| conversion_error (convert) | 60 ps | none at any corner; errors of the codes from starts out of lock -125 to +122 ps (ss) and -91 to +46 ps (ff) | no |
+| power (convert, tt) | 3.0 mW | 2.30 mW | yes |
+| supply_step (tt) | 150 ps | none: one of three conversions started in lock (the +20 mV step, code 3966); the twin gave 3966 and the -20 mV step 3969 | no |
+| test_pad, test_relock (testmode) | 5 mV, 2 us | none: the deck counts a rise of ri at the operating point as the first injection, so its first stage read no injection at tt and ss and no lock at ff within 1 us | no |
+| mux_leakage (leak, 125 C) | 1 nA | 0.601 (tt), 0.073 (ss), 0.079 (ff) | yes |
 | logic_bench, logic_reset (Icarus) | 0 | 0 failures, 0 unknown outputs | yes |
-| flow_violations, setup_slack, hold_slack, logic_power (flow) | | 0 violations, setup slack -2.33 ns (slow), logic power 2.94 mW | setup_slack no |
+| flow_violations, setup_slack, hold_slack, logic_power (flow) | | 0 violations, setup slack -2.33 ns (slow), hold slack 0.11 ns, logic power 2.94 mW | setup_slack no |
 | model_agreement, model_dnl, model_precision | | no model yet | no |
 
-CPU time, one thread a run, taken as the wall time of each run in that clean-clone run, where eight single-threaded runs shared the eight cores (`make test` took 116 minutes and about 745 CPU-minutes, against the 60 minutes and 400 CPU-minutes that CI aims at; a few design runs shared the machine during its last hour):
+The clean-clone run took 98 minutes and 599 CPU-minutes (`time`), against the 60 minutes and 400 CPU-minutes that CI aims at. The wall time of each run, with eight single-threaded runs sharing the eight cores:
 
 | Bench | Runs | Minutes a run | Minutes in all |
 | --- | --- | --- | --- |
-| loop | 6 | 29 to 54 | 220 |
-| convert | 3 | 43 (ff), 48 (ss), 70 (tt) | 161 |
-| taps | 20 | 3 to 9 | 125 |
-| testmode | 3 | 39 to 45 | 123 |
-| supply_step | 1 | 55 | 55 |
-| fine | 6 | 6 to 8 | 42 |
-| pump | 3 | 3 to 10 | 18 |
-| leak | 3 | under 1 | 1 |
+| taps | 20 | 4 to 12 | 188 |
+| loop | 6 | 22 to 28 | 150 |
+| convert | 3 | 36 (ss), 40 (ff), 50 (tt) | 128 |
+| testmode | 3 | 17 to 21 | 57 |
+| supply_step | 1 | 47 | 47 |
+| fine | 6 | 6 to 8 | 41 |
+| pump | 3 | 3 to 6 | 15 |
+| leak, flow, logic | 8 | under 1 | 1 |
+
+The runs are dispatched in the order of the specification's rows, so the whole-converter runs start only after the loop, taps and fine runs, 46 minutes into the sign-off, and the convert run at tt, from the preset, ends it.
 
 ## Layout of the repository
 

@@ -93,8 +93,8 @@ All figures are schematic, since no block is drawn yet. Unless a row says otherw
 | loop_stability (loop) | 1.0 | 0.86 (tt 125 C), 0.37 (ss -40 C), 0.55 (ss 125 C); not printed at tt -40 C, ff -40 C and ff 125 C, where acquisition leaves only one pair of errors between 100 ps and 2 ns | no |
 | pump_stability (pump) | 60 deg | 78.6 (tt), 81.1 (ss), 72.0 (ff), the replica loop the worst at each (pump runs of 2026-12-21 18:10 on the present tree; in the clean-clone run none at ss) | yes |
 | tap_position (taps, 20 mismatch samples, tt) | 40 ps | none: the main run's injections lie 183 ps to 47 ns off | no |
-| fine_lsb_min (fine) | 19.53 ps | 20.37 (tt -40 C), 16.02 (tt 125 C), 23.00 (ss -40 C), 15.47 (ss 125 C), 18.37 (ff -40 C), 14.74 (ff 125 C) | no |
-| fine_lsb_max (fine) | 29.30 ps | 28.20, 19.17, 27.37, 17.51, 23.64, 19.71 (same order) | yes |
+| fine_lsb_min (fine) | 19.53 ps | 20.37 (tt -40 C), 16.02 (tt 125 C), 24.01 (ss -40 C), 15.77 (ss 125 C), 16.34 (ff -40 C), 16.97 (ff 125 C) (fine runs of 2026-12-21 18:40 on a clean clone of c76ee55; in the clean-clone run, with delay_bias written with a size parameter, 23.00, 15.47, 18.37 and 14.74 at the last four) | no |
+| fine_lsb_max (fine) | 29.30 ps | 28.20, 19.17, 26.63, 17.40, 22.72, 19.21 (same order and runs; 28.20 the largest in the clean-clone run too) | yes |
 | convert_typical (convert, tt) | 60 ps | none: one of six conversions started in a cycle in lock (66.1 ns, code 2709, 24.7 ps from the 13.02 ps offset); codes 203, 322, 563, 1117, 2709, 6555 | no |
 | conversion_error (convert) | 60 ps | none at any corner; errors of the codes from starts out of lock -125 to +122 ps (ss) and -91 to +46 ps (ff) | no |
 | power (convert, tt) | 3.0 mW | 2.30 mW | yes |

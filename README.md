@@ -90,7 +90,7 @@ All figures are schematic, since no block is drawn yet. Unless a row says otherw
 | --- | --- | --- | --- |
 | lock_time (loop, one start from the preset, three corners at -40 C and 125 C) | 2.0 us | ff -40 C 0.356 us; no other pair shows ten injections in a row within 20 ps by 0.505 us after enable (tt 125 C ends within -11.5 to +25.3 ps, tt -40 C within -28.5 to +17.3 ps, ss 125 C settles 17 to 31 ps late, ff 125 C 39 to 71 ps early, ss -40 C rings by up to 180 ps) | no |
 | static_phase_error (loop) | 20 ps | 0.84 ps at ff -40 C, none at the other pairs | no |
-| loop_stability (loop) | 1.0 | 0.86 (tt 125 C), 0.37 (ss -40 C), 0.55 (ss 125 C); not printed at tt -40 C, ff -40 C and ff 125 C, where acquisition leaves only one pair of errors between 100 ps and 2 ns | no |
+| loop_stability (loop) | 1.0 | 0.86 (tt 125 C), 0.37 (ss -40 C), 0.55 (ss 125 C); not printed at tt -40 C, ff -40 C and ff 125 C, where acquisition leaves only one pair of errors between 100 ps and 2 ns. On the present tree, whose bias copy is the same devices as its own cell, the loop runs at tt of 2026-12-21 18:40 gave 0.85 at 125 C and none at -40 C, and were judged with their figures | no |
 | pump_stability (pump) | 60 deg | 78.6 (tt), 81.1 (ss), 72.0 (ff), the replica loop the worst at each (pump runs of 2026-12-21 18:10 on the present tree; in the clean-clone run none at ss) | yes |
 | tap_position (taps, 20 mismatch samples, tt) | 40 ps | none: the main run's injections lie 183 ps to 47 ns off | no |
 | fine_lsb_min (fine) | 19.53 ps | 20.37 (tt -40 C), 16.02 (tt 125 C), 24.01 (ss -40 C), 15.77 (ss 125 C), 16.34 (ff -40 C), 16.97 (ff 125 C) (fine runs of 2026-12-21 18:40 on a clean clone of c76ee55; in the clean-clone run, with delay_bias written with a size parameter, 23.00, 15.47, 18.37 and 14.74 at the last four) | no |

@@ -8,6 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from injection import (LOCK_BAND, LOCK_COUNT, crossings, cycle_ratios, injection_errors,  # noqa: E402
                        lock_index, mean_error, print_figures, read_waveform, windows)
 
+
 def read_starts(path):
     """The number of starts that the deck wrote into loop_setup.txt."""
     with open(path) as handle:

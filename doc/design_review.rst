@@ -182,3 +182,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A 330 ps reset pulse with 3 % pump mismatch settles at about 10 ps.
      - Not met. Up and down match within 0.08 % at lock (gain table), so the mismatch itself costs well under 1 ps. The reset is six stages long, because a two-stage reset gave runt pulses whose balance point moved with the switch threshold, and the reset pulse is 393 ps at tt -40 C (window run of 2026-12-21 08:43), against 100 ps at ss; it is listed in ``signoff/pending`` (``doc/failures.rst``).
      - pump, window (reset_pulse_ps), balance (``make balance-table``), loop (phase_error_ps)
+   * - D1
+     - major
+     - Documents gave enable no least low time, ff -40 C a lock, and taps and typical conversion no failing figure.
+     - Rows fail with figures from runs with channel loads; enable low 0.75 us (ss preset run).
+     - README, ``signoff/pending``

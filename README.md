@@ -57,7 +57,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | vdd, vss | supply | 1.62 to 1.98 V |
 | ref | input | 20 MHz crystal clock, CMOS level |
 | start, stop | input | a rising edge starts and stops a conversion |
-| enable_pin | input | low resets the logic and presets vctrl |
+| enable_pin | input | low resets the logic and presets vctrl; must stay low for at least 0.75 us once vdd is within its range, because the preset charges the filter only while enable is low and takes 0.72 us at ss, 1.62 V, -40 C to bring vctrl from 0 V to within 1 % of its settled 0.940 V (preset bench run to 3 us with crossing measures, 2026-12-22 05:19; 0.61 us at ss 125 C, 0.56 us or less at tt and ff). A shorter time can leave the line stopped and the loop never starting (at tt, 1.8 V, 27 C with enable raised 100 ns after a 100 ns supply ramp, vctrl stood at 0.38 V, the line ran one lap and stopped, and no second injection came in the next 2 us) |
 | test_mode | input | high routes vctrl to atest |
 | atest | analog | test pad |
 | code[15:0] | output | result in LSB of 24.414 ps |
@@ -78,9 +78,9 @@ The block benches below show the loop core before any loop run. The ring figures
 
 G = Icp K_T / C with the 15 pF filter (16.9 pF at ss, 13.4 pF at ff). K_T spreads by 5.2 over the pairs, because the element's unstarved delay takes most of the lap at ss. The pump's current is a fixed fraction of the line's bias current plus a corner sense, which adds a current where the transistors are slow and nothing at ff, so G stays between 0.51 and 0.65. The pump's supply current at tt, 27 C and lock rose from 214 uA to 308 uA with the sense (gain runs of 08:03 and 09:24). The pump bench (``signoff sim signoff/zamtofstamp.toml pump --corner CORNER``, 2026-12-21 08:44 to 08:54) gives phase margins of 78.6 (tt), 81.1 (ss) and 72.0 degrees (ff), the replica loop the worst at each.
 
-The injection path's four elements (the arming replica, ri's two and sel's) starve from a half-size copy of the line's bias. They switch once a cycle, and on the line's own bias their kick made the laps after each injection up to 18 ps long, decaying over the cycle (window runs of 2026-12-21 15:07, `doc/failures.rst`). The arming passes one replica element where ri's path has two, and a late flag's up pulse ends at fb's first edge after the flag.
+The injection path's four elements (the arming replica, ri's two and sel's) starve from a half-size copy of the line's bias. They switch once a cycle, and on the line's own bias their kick made the laps after each injection up to 18 ps long, decaying over the cycle. On the copy the drift summed over a cycle fell from about 64 ps to about 20 ps in the same window runs (2026-12-21 15:07, `doc/failures.rst`), but the first lap after each injection is still much longer than the other fifteen, and the taps miss their row (tap_position under Results). The arming passes one replica element where ri's path has two, and a late flag's up pulse ends at fb's first edge after the flag.
 
-With the line held at its lock voltage and equal edges on ri and fb, the detector and pump pump no net charge with fb 24.9 ps (tt -40 C) and 24.2 ps (ff 125 C) before ri (balance bench runs of 2026-12-21 10:02, the deck that `make balance-table` runs at the six pairs; the other pairs were not run), so the balance no longer moves with the corner.
+With the line held at its lock voltage and equal edges on ri and fb, the detector and pump pump no net charge with fb 24.9 ps (tt -40 C) and 24.2 ps (ff 125 C) before ri (balance bench runs of 2026-12-21 10:02, the deck that `make balance-table` runs at the six pairs; the other pairs were not run), so the balance no longer moves with the corner. That offset alone lies outside the 20 ps band of static_phase_error, and a loop that settles on it misses the row.
 
 ## Results
 
@@ -88,15 +88,15 @@ All figures are schematic, since no block is drawn yet. Unless a row says otherw
 
 | Row | Limit | Figure | Met |
 | --- | --- | --- | --- |
-| lock_time (loop, one start from the preset, three corners at -40 C and 125 C) | 2.0 us | ff -40 C 0.356 us; no other pair shows ten injections in a row within 20 ps by 0.505 us after enable (tt 125 C ends within -11.5 to +25.3 ps, tt -40 C within -28.5 to +17.3 ps, ss 125 C settles 17 to 31 ps late, ff 125 C 39 to 71 ps early, ss -40 C rings by up to 180 ps) | no |
-| static_phase_error (loop) | 20 ps | 0.84 ps at ff -40 C, none at the other pairs | no |
+| lock_time (loop, one start from the preset, three corners at -40 C and 125 C) | 2.0 us | fails at every pair. In the clean-clone run no other pair than ff -40 C showed ten injections in a row within 20 ps by 0.505 us after enable: tt 125 C ends within -11.5 to +25.3 ps, tt -40 C within -28.5 to +17.3 ps, ss 125 C settles 17 to 31 ps late, ff 125 C 39 to 71 ps early and ss -40 C rings by up to 180 ps. At ff -40 C the loop bench's script gave 0.356 us, but the bench ends a start once ten injections lie in the band and hangs no channel on the taps, so it never showed that this lock holds. Runs at ff, 1.98 V, -40 C from vctrl = 0.7463 V, enabled at once, settle with fb 30 to 37 ps ahead of ri for the loop core alone, wired as the loop bench wires it, and 52 to 58 ps ahead for the top level with both channels on the taps, with vctrl unmoving over the last eight reference cycles | no |
+| static_phase_error (loop) | 20 ps | fails at every pair: fb settles 30 to 37 ps ahead of ri at ff -40 C (52 to 58 ps with both channels on the taps, runs under lock_time), 39 to 71 ps ahead at ff 125 C and 17 to 31 ps behind at ss 125 C, and tt and ss -40 C show no hold within 20 ps (lock_time); the balance bench balances the pump with fb about 25 ps ahead of ri (above) | no |
 | loop_stability (loop) | 1.0 | 0.86 (tt 125 C), 0.37 (ss -40 C), 0.55 (ss 125 C); not printed at tt -40 C, ff -40 C and ff 125 C, where acquisition leaves only one pair of errors between 100 ps and 2 ns. On the present tree, whose bias copy is the same devices as its own cell, the loop runs at tt of 2026-12-21 18:40 gave 0.85 at 125 C and none at -40 C, and were judged with their figures | no |
 | pump_stability (pump) | 60 deg | 78.6 (tt), 81.1 (ss), 72.0 (ff), the replica loop the worst at each (pump runs of 2026-12-21 18:10 on the present tree; in the clean-clone run none at ss) | yes |
-| tap_position (taps, 20 mismatch samples, tt) | 40 ps | none: the main run's injections lie 183 ps to 47 ns off | no |
+| tap_position (taps, 20 mismatch samples, tt) | 40 ps | fails on the schematic line at nominal, before layout and mismatch. In loop runs from power-up with both channels' loads on the taps, every tap edge of the last four reference cycles lay up to 50 ps (tt), 118 ps (ss), 45 ps (ff) and 62 ps (ss, 1.62 V, 125 C) from its ideal place. The first lap after each injection is 77 to 137 ps too long and the other fifteen are short, a sawtooth over the cycle. The sign-off's taps bench printed no figure, because its main run's injections lay 183 ps to 47 ns off | no |
 | fine_lsb_min (fine) | 19.53 ps | 20.37 (tt -40 C), 16.02 (tt 125 C), 24.01 (ss -40 C), 15.77 (ss 125 C), 16.34 (ff -40 C), 16.97 (ff 125 C) (fine runs of 2026-12-21 18:40 on a clean clone of c76ee55; in the clean-clone run, with delay_bias written with a size parameter, 23.00, 15.47, 18.37 and 14.74 at the last four) | no |
 | fine_lsb_max (fine) | 29.30 ps | 28.20, 19.17, 26.63, 17.40, 22.72, 19.21 (same order and runs; 28.20 the largest in the clean-clone run too) | yes |
-| convert_typical (convert, tt) | 60 ps | none: one of six conversions started in a cycle in lock (66.1 ns, code 2709, 24.7 ps from the 13.02 ps offset); codes 203, 322, 563, 1117, 2709, 6555 | no |
-| conversion_error (convert) | 60 ps | none at any corner; errors of the codes from starts out of lock -125 to +122 ps (ss) and -91 to +46 ps (ff) | no |
+| convert_typical (convert, tt) | 60 ps | fails: in a whole-converter run at tt (every block as transistors, the logic through d_cosim, start and stop from 50 ohm with 100 ps edges, the loop settled), a 160 ns interval whose start fell in the last lap of a reference cycle erred by 98 ps after the run's mean offset was subtracted. The clean-clone run scored one start of six (66.1 ns, code 2709, 24.7 ps from the 13.02 ps offset; codes 203, 322, 563, 1117, 2709, 6555) and gave no figure | no |
+| conversion_error (convert) | 60 ps | fails at tt (98 ps, under convert_typical); none at ss and ff, where the errors of the codes from starts out of lock were -125 to +122 ps (ss) and -91 to +46 ps (ff) | no |
 | power (convert, tt) | 3.0 mW | 2.30 mW | yes |
 | supply_step (tt) | 150 ps | none: one of three conversions started in lock (the +20 mV step, code 3966); the twin gave 3966 and the -20 mV step 3969 | no |
 | test_pad, test_relock (testmode) | 5 mV, 2 us | none: the deck counts a rise of ri at the operating point as the first injection, so its first stage read no injection at tt and ss and no lock at ff within 1 us | no |

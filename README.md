@@ -88,7 +88,7 @@ All figures are schematic, since no block is drawn yet. Unless a row says otherw
 
 | Row | Limit | Figure | Met |
 | --- | --- | --- | --- |
-| lock_time (loop, one start from the preset, three corners at -40 C and 125 C) | 2.0 us | fails at every pair. In the clean-clone run no other pair than ff -40 C showed ten injections in a row within 20 ps by 0.505 us after enable: tt 125 C ends within -11.5 to +25.3 ps, tt -40 C within -28.5 to +17.3 ps, ss 125 C settles 17 to 31 ps late, ff 125 C 39 to 71 ps early and ss -40 C rings by up to 180 ps. At ff -40 C the loop bench's script gave 0.356 us, but the bench ends a start once ten injections lie in the band and hangs no channel on the taps, so it never showed that this lock holds. Runs at ff, 1.98 V, -40 C from vctrl = 0.7463 V, enabled at once, settle with fb 30 to 37 ps ahead of ri for the loop core alone, wired as the loop bench wires it, and 52 to 58 ps ahead for the top level with both channels on the taps, with vctrl unmoving over the last eight reference cycles | no |
+| lock_time (loop, one start from the preset, three corners at -40 C and 125 C) | 2.0 us | fails at every pair. In the clean-clone run no other pair than ff -40 C showed ten injections in a row within 20 ps by 0.505 us after enable: tt 125 C ends within -11.5 to +25.3 ps, tt -40 C within -28.5 to +17.3 ps, ss 125 C settles 17 to 31 ps late, ff 125 C 39 to 71 ps early and ss -40 C rings by up to 180 ps. At ff -40 C the loop bench's script gave 0.356 us, but the bench ends a start once ten injections lie in the band and hangs no channel on the taps, so it never showed that this lock holds, and in the clean-clone run of 2026-12-22 05:21 it showed no ten in a row there (of its last twelve injections one erred by -25.0 ps and the others by at most 14.1 ps). Runs at ff, 1.98 V, -40 C from vctrl = 0.7463 V, enabled at once, settle with fb 30 to 37 ps ahead of ri for the loop core alone, wired as the loop bench wires it, and 52 to 58 ps ahead for the top level with both channels on the taps, with vctrl unmoving over the last eight reference cycles | no |
 | static_phase_error (loop) | 20 ps | fails at every pair: fb settles 30 to 37 ps ahead of ri at ff -40 C (52 to 58 ps with both channels on the taps, runs under lock_time), 39 to 71 ps ahead at ff 125 C and 17 to 31 ps behind at ss 125 C, and tt and ss -40 C show no hold within 20 ps (lock_time); the balance bench balances the pump with fb about 25 ps ahead of ri (above) | no |
 | loop_stability (loop) | 1.0 | 0.86 (tt 125 C), 0.37 (ss -40 C), 0.55 (ss 125 C); not printed at tt -40 C, ff -40 C and ff 125 C, where acquisition leaves only one pair of errors between 100 ps and 2 ns. On the present tree, whose bias copy is the same devices as its own cell, the loop runs at tt of 2026-12-21 18:40 gave 0.85 at 125 C and none at -40 C, and were judged with their figures | no |
 | pump_stability (pump) | 60 deg | 78.6 (tt), 81.1 (ss), 72.0 (ff), the replica loop the worst at each (pump runs of 2026-12-21 18:10 on the present tree; in the clean-clone run none at ss) | yes |
@@ -105,7 +105,7 @@ All figures are schematic, since no block is drawn yet. Unless a row says otherw
 | flow_violations, setup_slack, hold_slack, logic_power (flow) | | 0 violations, setup slack -2.33 ns (slow), hold slack 0.11 ns, logic power 2.94 mW | setup_slack no |
 | model_agreement, model_dnl, model_precision | | no model yet | no |
 
-The clean-clone run took 98 minutes and 599 CPU-minutes (`time`), against the 60 minutes and 400 CPU-minutes that CI aims at. The wall time of each run, with eight single-threaded runs sharing the eight cores:
+The clean-clone run took 98 minutes and 599 CPU-minutes (`time`), against the 60 minutes and 400 CPU-minutes that CI aims at. A second clean-clone run, of commit 0986fb3 with the same circuits and benches, started 2026-12-22 05:21, ended SIGNOFF OPEN and took 124 minutes and 769 CPU-minutes, over CI's 120-minute limit; its taps runs took about 11 minutes each and the convert run at tt 67. The wall time of each run, with eight single-threaded runs sharing the eight cores:
 
 | Bench | Runs | Minutes a run | Minutes in all |
 | --- | --- | --- | --- |

@@ -41,6 +41,15 @@ xlogic vdd 0 ph0 ph4 ph0b ph4b enable low low low low low low low low low low lo
 * Every node starts at 0 V (uic), and rihigh = 1 starts ri high. Only ports are named here, so the deck
 * does not depend on the names inside loop_core.
 .ic v(vctrl)={vinit} v(ri)={rihigh * vdd}
+
+* held start for make loop-held
+* held = 1 keeps vctrl at vinit until 0.1 ns after enable, against the preset, which otherwise pulls it
+* toward its own level while enable is low. The switch stays open in the sign-off run.
+.param held = 0
+vforce force 0 {vinit}
+vhold hold 0 pwl(0 {held} {enable1 + 0.1n} {held} {enable1 + 0.2n} 0)
+shold vctrl force hold 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15
 .options klu bypass=1
 .save v(fb) v(ri) v(enable) v(vctrl)
 .tran 20p {tstop} 0 100p uic

@@ -230,6 +230,12 @@ Ringing at ss -40 C
 -------------------
 With the corner-tracking pump, the ss loop acquires from -8.4 ns in five cycles and then rings by 50 to 180 ps with a period of five to six cycles (loop run at ss -40 C of 2026-12-21 08:51), while at ss 125 C it sits at -18 to -20 ps. A variant at G 0.42 rang with the same period, decaying from 75 to 25 ps. Near lock the vctrl steps against the errors give 1.5 to 2.5 times the gain table's G, and a period of about six cycles is what a loop with G near 1 and one cycle of delay gives. A vbn shift of 5 mV moves Icp by only 2 to 3 %, so the bias feed of the pump is not the cause. The cause has not been found.
 
+Loop runs from vctrl held at the ring's lock voltage until enable (the held start of ``make loop-held``, runs of 2026-12-22 14:50, 14 reference cycles at each pair) show where the delay comes from. The first lap after an injection is longer than the other fifteen, and longer the later fb came at that injection. ``scripts/loop_memory.py`` fits the first lap as LAP + excess + memory times the error, and gives a memory of 0.75 at ss -40 C, 0.47 at ss 125 C, 0.16 and 0.22 at tt -40 C and 125 C, and 0.06 at both ff pairs, with an excess of 165, 101, 54, 57, 11 and 34 ps in the same order. With a memory m the error follows e(k+1) = (1 + m - G) e(k) - m e(k-1). Its poles have a magnitude of sqrt(m) whatever G is, 0.87 a cycle at ss -40 C, and with G near 0.65 they turn by about 50 degrees a cycle, a period of seven cycles, as the runs show. A lower G therefore cannot damp the ringing, and the memory itself must go. Its source in the injection path is not known yet. The clear of the sel window waits for fbi, so the window closes later when fb is late, which would tie the first lap to the error, but no run has shown that yet.
+
+Detector balance in the loop
+----------------------------
+The held-start runs above also give the error at which the pump's vctrl step is zero, the balance that the loop settles on: -34 (ff -40 C), -24 (ff 125 C), +43 (ss -40 C), +30 (ss 125 C), +9 (tt -40 C) and +4 ps (tt 125 C). The balance bench, with ideal 120 ps edges on ri and fb at the same lock voltages (runs of 2026-12-22 14:40), gives -38.6, -32.9, -10.4, -15.2, -21.0 and -20.2 ps, and a copy of it with 50 ns windows, the loop's period, gave the same at ff, ss and tt -40 C. In the loop the detector therefore takes ri 4 to 8 ps later at ff, 24 to 30 ps later at tt and 45 to 52 ps later at ss than with ideal edges, and that is the larger part of the 77 ps spread between corners. Scratch copies of the balance bench at ff and ss -40 C tried three changes to the detector's own balance. The pump's pfet dummy at 6.5 and 8 um in place of 5 um moved it by less than 0.5 ps, and a reset two stages longer by 1.1 ps, so neither the dummies' channel charge nor the overlap of up and down sets it. The up switch's driver moved it by +9.7 (ff) and +5.8 ps (ss) with a pfet twice as wide, and by +14.8 and +14.3 ps with an nfet half as wide. That shifts every corner alike and leaves the spread, so none of the three is built in.
+
 Tap edges drifting through the reference cycle
 ----------------------------------------------
 A taps deck that starts at the corner's lock voltage and scores the first cycle whose two injections lie within 20 ps (run of 2026-12-21 08:04 at tt, no mismatch, injections at +2.2 and -12.4 ps) gave 79.8 ps against the 40 ps row. The tap edges drift steadily through the cycle, from +17 ps in lap 1 to -53 to -80 ps in lap 15, so each lap is about 5 ps shorter than the one before. A disturbance of the line's bias by the pump pulse at injection, recovering over the cycle, would do this, but vbn and vbp were not saved in that run. Four mismatch samples of the same deck that locked gave 82.6 to 157.5 ps, and in others the line started 1 to 1.4 ns late and the reference edge was not injected (as in L6). That deck stands outside the sign-off for now because of its cost.

@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG ?= signoff/zamtofstamp.toml
 BENCH_CORES ?= 2
 
-.PHONY: benches-tt loop-slow-start loop-enable-phases loop-ri-high-start taps-samples testmode-pad-low
+.PHONY: benches-tt loop-held loop-slow-start loop-enable-phases loop-ri-high-start taps-samples testmode-pad-low
 
 # each of the six loop-level benches once at tt, the loop at 27 C, leak at its row's 125 C, taps without mismatch
 benches-tt: logic
@@ -22,6 +22,28 @@ taps-samples: logic
 # testmode at the three corners with the pad starting at vss, the rail that the sign-off run does not enter from
 testmode-pad-low: logic
 	signoff sim $(SIGNOFF_CONFIG) testmode --corner tt,ss,ff --at padrail=0 -j $(BENCH_CORES) --out build/testmode_pad_low | tee build/testmode_pad_low.log
+
+# loop at the six pairs from vctrl held at the ring's lock voltage until enable, 14 reference cycles each,
+# two runs at a time; loop_memory then fits the first lap after each injection and the vctrl step against
+# the error (build/loop_held/table.txt)
+LOOP_HELD_PAIRS := tt:-40:0.737 tt:125:0.696 ss:-40:0.805 ss:125:0.785 ff:-40:0.728 ff:125:0.675
+
+loop-held: logic
+	mkdir -p build/loop_held
+	printf '%s\n' $(LOOP_HELD_PAIRS) | xargs -P $(BENCH_CORES) -I{} sh -c 'set -e; \
+	  corner=$$(echo $$1 | cut -d: -f1); temp=$$(echo $$1 | cut -d: -f2); vinit=$$(echo $$1 | cut -d: -f3); \
+	  signoff sim $(SIGNOFF_CONFIG) loop --corner $$corner --at temp=$$temp --at held=1 --at vinit=$$vinit \
+	    --at enable1=82.5n --at tstop=782.5n -j 1 --out build/loop_held/$${corner}_$$temp \
+	    > build/loop_held/$${corner}_$$temp.log 2>&1' sh {}
+	for pair in $(LOOP_HELD_PAIRS); do \
+	  corner=$$(echo $$pair | cut -d: -f1); temp=$$(echo $$pair | cut -d: -f2); \
+	  vdd=$$(case $$corner in ss) echo 1.62;; ff) echo 1.98;; *) echo 1.8;; esac); \
+	  for run in build/loop_held/$${corner}_$$temp/spec/loop/*/; do \
+	    figures=$$(SIGNOFF_DIR=$$run SIGNOFF_VDD=$$vdd $(PYTHON) scripts/loop_memory.py) || exit 1; \
+	    echo "$$corner $$temp: $$(echo "$$figures" | grep -v '^note' | tr '\n' ' ')"; \
+	  done; \
+	done > build/loop_held/table.txt
+	cat build/loop_held/table.txt
 
 # loop at tt from a line slowed to vctrl = 0.7 V, enabled at 60 ns without waiting for the preset
 loop-slow-start: logic

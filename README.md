@@ -42,6 +42,7 @@ More targets run single benches outside the sign-off. Their results are recorded
 | `make balance-table` | fb's delay after ri at which the detector and pump pump no net charge, with the line's control held at the lock voltage of the gain runs, at the six pairs |
 | `make crossed` | the block benches at crossed corners (slow and cold at 1.98 V, fast and hot at 1.62 V, passives against transistors, sf and fs) |
 | `make preset` | the preset alone at tt, ss and ff, charging vctrl from 0 V with enable low |
+| `make loop-held` | the loop bench at the six pairs from vctrl held at the ring's lock voltage until enable, 14 reference cycles, then `scripts/loop_memory.py` on each: the first lap's excess and its memory of the last error, and the error at which the pump's vctrl step is zero |
 | `make slow-start` | the loop bench at tt from a line slowed to vctrl = 0.7 V and enabled at once, without the preset |
 | `make enable-phases` | the loop bench at tt with a second start after a disable, at four phases of the reference (the sign-off's loop bench runs one start) |
 | `make ri-high-start` | the loop bench at tt with the ri flip-flop powered up high, and again with the first disable while ri is high after an injection, each with a second start |
@@ -81,6 +82,19 @@ G = Icp K_T / C with the 15 pF filter (16.9 pF at ss, 13.4 pF at ff). K_T spread
 The injection path's four elements (the arming replica, ri's two and sel's) starve from a half-size copy of the line's bias. They switch once a cycle, and on the line's own bias their kick made the laps after each injection up to 18 ps long, decaying over the cycle. On the copy the drift summed over a cycle fell from about 64 ps to about 20 ps in the same window runs (2026-12-21 15:07, `doc/failures.rst`), but the first lap after each injection is still much longer than the other fifteen, and the taps miss their row (tap_position under Results). The arming passes one replica element where ri's path has two, and a late flag's up pulse ends at fb's first edge after the flag.
 
 With the line held at its lock voltage and equal edges on ri and fb, the detector and pump pump no net charge with fb 24.9 ps (tt -40 C) and 24.2 ps (ff 125 C) before ri (balance bench runs of 2026-12-21 10:02, the deck that `make balance-table` runs at the six pairs; the other pairs were not run), so the balance no longer moves with the corner. That offset alone lies outside the 20 ps band of static_phase_error, and a loop that settles on it misses the row.
+
+In the loop the balance moves with the corner. Runs from vctrl held at the ring's lock voltage until enable (``make loop-held``'s deck, 2026-12-22 14:50) give the error at which the pump's vctrl step is zero, and the first lap after each injection fitted against the last error:
+
+| Pair | Loop balance (ps) | Balance bench (ps) | First lap excess (ps) | Memory of the error |
+| --- | --- | --- | --- | --- |
+| tt -40 C | +9 | -21.0 | 54 | 0.16 |
+| tt 125 C | +4 | -20.2 | 57 | 0.22 |
+| ss -40 C | +43 | -10.4 | 165 | 0.75 |
+| ss 125 C | +30 | -15.2 | 101 | 0.47 |
+| ff -40 C | -34 | -38.6 | 11 | 0.06 |
+| ff 125 C | -24 | -32.9 | 34 | 0.06 |
+
+The balance bench column is the bench with ideal edges at the same lock voltages (runs of 2026-12-22 14:40). With ideal edges the detector balances 10 to 39 ps early, and in the loop it takes ri later by up to 52 ps at ss, so the loop's balance spans 77 ps. The memory is the ringing's cause. The error then follows e(k+1) = (1 + m - G) e(k) - m e(k-1), whose poles have a magnitude of sqrt(m) for any G, so at ss -40 C the loop rings with a period of about seven cycles and loses only 13 % a cycle (``doc/failures.rst``).
 
 ## Results
 

@@ -236,7 +236,7 @@ Detector balance in the loop
 ----------------------------
 The held-start runs above also give the error at which the pump's vctrl step is zero, the balance that the loop settles on: -34 (ff -40 C), -24 (ff 125 C), +43 (ss -40 C), +30 (ss 125 C), +9 (tt -40 C) and +4 ps (tt 125 C). The balance bench, with ideal 120 ps edges on ri and fb at the same lock voltages (runs of 2026-12-22 14:40), gives -38.6, -32.9, -10.4, -15.2, -21.0 and -20.2 ps, and a copy of it with 50 ns windows, the loop's period, gave the same at ff, ss and tt -40 C. In the loop the detector therefore takes ri 4 to 8 ps later at ff, 24 to 30 ps later at tt and 45 to 52 ps later at ss than with ideal edges, and that is the larger part of the 77 ps spread between corners. Scratch copies of the balance bench at ff and ss -40 C tried three changes to the detector's own balance. The pump's pfet dummy at 6.5 and 8 um in place of 5 um moved it by less than 0.5 ps, and a reset two stages longer by 1.1 ps, so neither the dummies' channel charge nor the overlap of up and down sets it. The up switch's driver moved it by +9.7 (ff) and +5.8 ps (ss) with a pfet twice as wide, and by +14.8 and +14.3 ps with an nfet half as wide. That shifts every corner alike and leaves the spread, so none of the three is built in.
 
-The later ri is its edge, not the detector. A scratch copy of the loop bench at ss -40 C with the held start, saving the detector's inputs (run of 2026-12-22 16:10, four injections), gives rp_tap 305 to 310 ps after ri's mid-rail crossing and ph15 243 to 254 ps after fb's, while from the taps to the flip-flops' clocks both paths take 421 to 431 ps. ri climbs from 50 to 70 % of the supply in 124 to 129 ps where fb takes 66 to 77 ps, and rib falls 58 ps before ri rises. ri's element is driven by one replica element from the ri flip-flop's two outputs through unequal gates, so its inputs are still skewed, and its rising output crawls against the keeper once rib has fallen. The next step is an input to ri's element as complementary as the line's own, checked on the same saved nodes at ss -40 C before any loop run.
+The later ri is its edge, not the detector. A scratch copy of the loop bench at ss -40 C with the held start, saving the detector's inputs (run of 2026-12-22 16:10, four injections), gives rp_tap 305 to 310 ps after ri's mid-rail crossing and ph15 243 to 254 ps after fb's, while from the taps to the flip-flops' clocks both paths take 421 to 431 ps. ri climbs from 50 to 70 % of the supply in 124 to 129 ps where fb takes 66 to 77 ps, and rib falls 58 ps before ri rises. ri's element is driven through one replica element from the ri flip-flop's Q and QB, which switch at different times, so its inputs are still skewed, and its rising output crawls against the keeper once rib has fallen. The next step is an input to ri's element as complementary as the line's own, checked on the same saved nodes at ss -40 C before any loop run.
 
 Tap edges drifting through the reference cycle
 ----------------------------------------------

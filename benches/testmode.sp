@@ -14,6 +14,7 @@
 * near mid-rail.
 .include $ROOT/benches/lock_voltage.sp
 .param tenable = 10n tref = 14.5n padrail = 1
+vp_tenable p_tenable 0 {tenable * 1e9}
 vforce force 0 {vlock}
 vpadrail padrail 0 {padrail * vdd}
 vhold hold 0 pwl(0 1 {tenable + 0.1n} 1 {tenable + 0.2n} 0)
@@ -47,7 +48,7 @@ xpad_p atest vdd sky130_fd_pr__diode_pd2nw_05v5 area=4 perim=8
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(fb) v(ri) v(enable) v(test_mode) v(tm_con) v(vctrl) v(atest)
+save v(vdd) v(fb) v(ri) v(enable) v(test_mode) v(tm_con) v(vctrl) v(atest) v(p_tenable)
 
 * lock, test mode on, test mode off
 * The run pauses 3 ns after each reference edge from the second on and reads the injection it made. Each
@@ -56,7 +57,9 @@ save v(vdd) v(fb) v(ri) v(enable) v(test_mode) v(tm_con) v(vctrl) v(atest)
 * A relock stage that shows no lock within 2 us, the row's limit, ends the run, and so does a first stage
 * that shows none within 1 us of its start at the corner's lock voltage, where no figure is read. The run
 * reads the band as 19.8 ps, because its measurements and the script's interpolate differently by a few
-* hundredths of a picosecond, and at ss a reading of -20.00 ps here was -20.01 ps in the script.
+* hundredths of a picosecond, and at ss a reading of -20.00 ps here was -20.01 ps in the script. ri's rises
+* count from enable, because at tt and ss the operating point leaves ri just below mid-rail and its first
+* rise after time zero is no injection.
 let check = 68n
 let stage = 0
 let stage_start = 10n
@@ -69,6 +72,7 @@ let finished = 0
 stop when time > $&check
 run
 let half = v(vdd)[0]/2
+let t_enable = v(p_tenable)[0] * 1e-9
 let vsupply = v(vdd)[0]
 while check < 6.2u
   let ri_now = -1
@@ -77,7 +81,7 @@ while check < 6.2u
   while searching > 0
     let next_count = injections + 1
     let ri_next = -1
-    meas tran ri_next when v(ri)=$&half rise=$&next_count
+    meas tran ri_next when v(ri)=$&half rise=$&next_count td=$&t_enable
     if ri_next > 0
       let injections = next_count
       if injections = 1

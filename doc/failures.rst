@@ -230,13 +230,15 @@ Ringing at ss -40 C
 -------------------
 With the corner-tracking pump, the ss loop acquires from -8.4 ns in five cycles and then rings by 50 to 180 ps with a period of five to six cycles (loop run at ss -40 C of 2026-12-21 08:51), while at ss 125 C it sits at -18 to -20 ps. A variant at G 0.42 rang with the same period, decaying from 75 to 25 ps. Near lock the vctrl steps against the errors give 1.5 to 2.5 times the gain table's G, and a period of about six cycles is what a loop with G near 1 and one cycle of delay gives. A vbn shift of 5 mV moves Icp by only 2 to 3 %, so the bias feed of the pump is not the cause. The cause has not been found.
 
-Loop runs from vctrl held at the ring's lock voltage until enable (the held start of ``make loop-held``, runs of 2026-12-22 14:50, 14 reference cycles at each pair) show where the delay comes from. The first lap after an injection is longer than the other fifteen, and longer the later fb came at that injection. ``scripts/loop_memory.py`` fits the first lap as LAP + excess + memory times the error, and gives a memory of 0.75 at ss -40 C, 0.47 at ss 125 C, 0.16 and 0.22 at tt -40 C and 125 C, and 0.06 at both ff pairs, with an excess of 165, 101, 54, 57, 11 and 34 ps in the same order. With a memory m the error follows e(k+1) = (1 + m - G) e(k) - m e(k-1). Its poles have a magnitude of sqrt(m) whatever G is, 0.87 a cycle at ss -40 C, and with G near 0.65 they turn by about 50 degrees a cycle, a period of seven cycles, as the runs show. A lower G therefore cannot damp the ringing, and the memory itself must go. Its source in the injection path is not known yet. The clear of the sel window waits for fbi, so the window closes later when fb is late, which would tie the first lap to the error, but no run has shown that yet.
+Loop runs from vctrl held at the ring's lock voltage until enable (the held start of ``make loop-held``, runs of 2026-12-22 14:22, 14 reference cycles at each pair) show where the delay comes from. The first lap after an injection is longer than the other fifteen, and longer the later fb came at that injection. ``scripts/loop_memory.py`` fits the first lap as LAP + excess + memory times the error, and gives a memory of 0.75 at ss -40 C, 0.47 at ss 125 C, 0.16 and 0.22 at tt -40 C and 125 C, and 0.06 at both ff pairs, with an excess of 165, 101, 54, 57, 11 and 34 ps in the same order. With a memory m the error follows e(k+1) = (1 + m - G) e(k) - m e(k-1). Its poles have a magnitude of sqrt(m) whatever G is, 0.87 a cycle at ss -40 C, and with G near 0.65 they turn by about 50 degrees a cycle, a period of seven cycles, as the runs show. A lower G therefore cannot damp the ringing, and the memory itself must go. The cause is sel. It is set from element 0's mid-lap edge, so it follows the line, and its path (a nor2, a replica element and two inverters) took so long that at ss -40 C it rose only 6 to 180 ps before ri, later the later fb was (a scratch copy of the loop bench saving the detector's and the injection's nodes, 2026-12-22 14:40). Element 0's switches were still turning on as ri arrived. The replica element and its nor2 are now gone from sel's path, so sel rises 320 to 540 ps before ri there (the same saved nodes, 2026-12-22 14:54). The set waits for element 0's mid-lap edge, after which both of element 0's inputs are low, so sel and selb, now one gate apart, can change in either order. With this change and the tie of the next entry, the held-start runs at the six pairs (2026-12-22 15:06) gave a memory of 0.14 at ss -40 C, 0.11 at ss 125 C, 0.12 and 0.18 at tt and 0.03 and 0.07 at ff, with a first lap 47, 63, 43, 60, 23 and 48 ps long, and the ss -40 C loop stayed within 27 ps from its fifth cycle.
 
 Detector balance in the loop
 ----------------------------
-The held-start runs above also give the error at which the pump's vctrl step is zero, the balance that the loop settles on: -34 (ff -40 C), -24 (ff 125 C), +43 (ss -40 C), +30 (ss 125 C), +9 (tt -40 C) and +4 ps (tt 125 C). The balance bench, with ideal 120 ps edges on ri and fb at the same lock voltages (runs of 2026-12-22 14:40), gives -38.6, -32.9, -10.4, -15.2, -21.0 and -20.2 ps, and a copy of it with 50 ns windows, the loop's period, gave the same at ff, ss and tt -40 C. In the loop the detector therefore takes ri 4 to 8 ps later at ff, 24 to 30 ps later at tt and 45 to 52 ps later at ss than with ideal edges, and that is the larger part of the 77 ps spread between corners. Scratch copies of the balance bench at ff and ss -40 C tried three changes to the detector's own balance. The pump's pfet dummy at 6.5 and 8 um in place of 5 um moved it by less than 0.5 ps, and a reset two stages longer by 1.1 ps, so neither the dummies' channel charge nor the overlap of up and down sets it. The up switch's driver moved it by +9.7 (ff) and +5.8 ps (ss) with a pfet twice as wide, and by +14.8 and +14.3 ps with an nfet half as wide. That shifts every corner alike and leaves the spread, so none of the three is built in.
+The held-start runs above also give the error at which the pump's vctrl step is zero, the balance that the loop settles on: -34 (ff -40 C), -24 (ff 125 C), +43 (ss -40 C), +30 (ss 125 C), +9 (tt -40 C) and +4 ps (tt 125 C). The balance bench, with ideal 120 ps edges on ri and fb at the same lock voltages (runs of 2026-12-22 14:21), gives -38.6, -32.9, -10.4, -15.2, -21.0 and -20.2 ps, and a copy of it with 50 ns windows, the loop's period, gave the same at ff, ss and tt -40 C. In the loop the detector therefore takes ri 4 to 8 ps later at ff, 24 to 30 ps later at tt and 45 to 52 ps later at ss than with ideal edges, and that is the larger part of the 77 ps spread between corners. Scratch copies of the balance bench at ff and ss -40 C tried three changes to the detector's own balance. The pump's pfet dummy at 6.5 and 8 um in place of 5 um moved it by less than 0.5 ps, and a reset two stages longer by 1.1 ps, so neither the dummies' channel charge nor the overlap of up and down sets it. The up switch's driver moved it by +9.7 (ff) and +5.8 ps (ss) with a pfet twice as wide, and by +14.8 and +14.3 ps with an nfet half as wide. That shifts every corner alike and leaves the spread, so none of the three is built in.
 
-The later ri is its edge, not the detector. A scratch copy of the loop bench at ss -40 C with the held start, saving the detector's inputs (run of 2026-12-22 16:10, four injections), gives rp_tap 305 to 310 ps after ri's mid-rail crossing and ph15 243 to 254 ps after fb's, while from the taps to the flip-flops' clocks both paths take 421 to 431 ps. ri climbs from 50 to 70 % of the supply in 124 to 129 ps where fb takes 66 to 77 ps, and rib falls 58 ps before ri rises. ri's element is driven through one replica element from the ri flip-flop's Q and QB, which switch at different times, so its inputs are still skewed, and its rising output crawls against the keeper once rib has fallen. The next step is an input to ri's element as complementary as the line's own, checked on the same saved nodes at ss -40 C before any loop run.
+The later ri is its edge, not the detector. A scratch copy of the loop bench at ss -40 C with the held start, saving the detector's inputs (run of 2026-12-22 14:40, four injections), gives rp_tap 305 to 310 ps after ri's mid-rail crossing and ph15 243 to 254 ps after fb's, while from the taps to the flip-flops' clocks both paths take 421 to 431 ps. ri climbs from 50 to 70 % of the supply in 124 to 129 ps where fb takes 66 to 77 ps, and rib falls 58 ps before ri rises. yb7 leads fb by about as much in the line (54 to 68 ps), so that skew is not the difference. The cause was the tie of the replica elements' unused inputs. The line's elements tie both b and bb high, and the replica elements tied b low, which turns on the unused branch's input pfet and hangs its switch node on the output. The ring bench had already shown that tie 3 % slow. With both tied high, ri climbs from 50 to 70 % in 93 to 96 ps and rp_tap follows ri by 273 to 276 ps, against 248 to 255 ps for ph15 after fb (same saved nodes, 2026-12-22 15:01). The 20 to 25 ps left is not explained yet.
+
+With both changes the held-start runs (2026-12-22 15:06) put the loop's balance at -43 (ff -40 C), -34 (ff 125 C), +9 (ss -40 C), -3 (ss 125 C), -9 (tt -40 C) and -15 ps (tt 125 C). The ff pairs now set the spread, and there the detector's own balance is what lies outside the band. Its offset times the pump current is about 1 fC at every pair but ss 125 C, so it behaves as a fixed charge a cycle, which weighs most at ff, where the pump current is least. A pump with twice the line-tracking current (pump_core's ratio at 1.6) took the balance bench at ff -40 C from -38.6 to -27.2 ps (runs of 2026-12-22 15:15), and the held-start loop runs at four pairs (15:17) to -27 (ff -40 C), -29 (ff 125 C), +13 (ss -40 C) and -11 ps (tt 125 C). Adding the up driver's wider pfet gave -25, -19, +17 and -6 ps. Neither closes the spread, and both raise G at ff to about 0.95, so neither is built in. On the balance bench at ff -40 C, halving the pump's pfet switches and their dummy gave -32.2 ps and halving the nfet switches and theirs -27.0 ps (runs of 2026-12-22 15:37), so the switches carry part of the charge. Neither has been run at ss, where the narrower switches lose headroom at the larger pump current, and neither is built in. The rest of the fixed charge has not been found.
 
 Tap edges drifting through the reference cycle
 ----------------------------------------------
@@ -248,7 +250,7 @@ In the sign-off's taps deck the loop's first cycle, which steers the main run's 
 
 The testmode deck counts the same false rise
 --------------------------------------------
-The testmode deck reads each injection during the run and counts ri's rises from time zero. At tt and ss the operating point leaves ri just below mid-rail, so its first crossing, at a few femtoseconds, is counted as the first injection and every later error is read against the wrong fb edge. In the clean-clone runs of 2026-12-21 10:29 and 16:59 the first stage therefore read no injection at tt and ss and never entered test mode, while at ff it read -1.8 ns, +0.72 ns and so on. The convert deck now counts from enable, and the testmode deck needs the same change; it was found after the last clean-clone run had started and is not made yet.
+The testmode deck reads each injection during the run and counts ri's rises from time zero. At tt and ss the operating point leaves ri just below mid-rail, so its first crossing, at a few femtoseconds, is counted as the first injection and every later error is read against the wrong fb edge. In the clean-clone runs of 2026-12-21 10:29 and 16:59 the first stage therefore read no injection at tt and ss and never entered test mode, while at ff it read -1.8 ns, +0.72 ns and so on. Both decks now count from enable. At tt the testmode deck then read every injection (run of 2026-12-22 15:27), but the loop showed no ten in a row within 20 ps in the first stage's 1 us, so test mode was still not entered.
 
 Loop inside the whole converter
 -------------------------------

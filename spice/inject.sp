@@ -31,7 +31,7 @@ xaa gob vss aan vdd vss cmos_nor2 wn=0.84 wp=1.68
 xaab go vss aabn vdd vss cmos_nor2 wn=0.84 wp=1.68
 xaa2 aan aa vdd vss cmos_inv wn=0.84 wp=1.68
 xaab2 aabn aab vdd vss cmos_inv wn=0.84 wp=1.68
-xa1 aab aa vss vdd vss vdd a1 a1b vbn vbp vdd vss delay_element   $ inputs crossed for the inversion of the element it replaces
+xa1 aab aa vdd vdd vss vdd a1 a1b vbn vbp vdd vss delay_element   $ inputs crossed for the inversion of the element it replaces
 xam a1b notarmed vdd vss cmos_inv wn=0.84 wp=1.68
 xamb a1 a1m vdd vss cmos_inv wn=0.84 wp=1.68          $ the same load on a1
 xarm notarmed armed vdd vss cmos_inv
@@ -42,6 +42,9 @@ xrrb notarmed enb rirb vdd vss cmos_nor2 wn=0.84 wp=1.68
 * reference edge: ri and rib rest high, take the starting state (ri low) from go, and flip on the reference
 xri ref_int vdd rirb riq riqb vdd vss dffr
 
+* The replica elements tie their unused inputs high, as the line's elements do. With b low, the open pfet of
+* the unused branch hung its switch node on the output, and ri took 124 to 129 ps from 50 to 70 % of the supply
+* at ss -40 C where fb takes 67 to 77 ps, so the detector saw ri about 55 ps late (doc/failures.rst).
 * ri's element is driven by another element, whose outputs carry a line node's loads, so that ri rises the way
 * fb does, led by rib. Driven straight from the gates, ri rose to mid-rail in 90 ps on the charge of the
 * starving node and then crawled while the keeper held it against rib, so its tap switched 50 ps later after
@@ -50,12 +53,12 @@ xra gob riq ran vdd vss cmos_nor2 wn=0.84 wp=1.68
 xrab riqb vss rabn vdd vss cmos_nor2 wn=0.84 wp=1.68
 xra2 ran ra vdd vss cmos_inv wn=0.84 wp=1.68
 xrab2 rabn rab vdd vss cmos_inv wn=0.84 wp=1.68
-xr0 ra rab vss vdd vss vdd r0 r0b vbn vbp vdd vss delay_element
+xr0 ra rab vdd vdd vss vdd r0 r0b vbn vbp vdd vss delay_element
 xr0l r0 r0l vdd vss tap_buffer                      $ tap buffer and unit inverter, as on a line node
 xr0bl r0b r0bl vdd vss tap_buffer
 xr0i r0l r0li vdd vss cmos_inv
 xr0bi r0bl r0bli vdd vss cmos_inv
-xrep r0 r0b vss vdd vss vdd ri rib vbn vbp vdd vss delay_element
+xrep r0 r0b vdd vdd vss vdd ri rib vbn vbp vdd vss delay_element
 xrt ri rp_tap vdd vss tap_buffer                    $ ri carries fb's load, element 0 and a tap buffer, whose output is the
 *                                                     detector's reference, as ph15's tap buffer on fb is its feedback
 xrtb rib rib_tap vdd vss tap_buffer                 $ the same on rib
@@ -69,16 +72,15 @@ xsqb selq clrb enable selqb vdd vss cmos_nand3
 xgs selq stqb gsb vdd vss cmos_nor2 wn=0.84 wp=1.68
 xgs2 gsb gs vdd vss cmos_inv
 
-* sel path: the same gate and replica as ri's last element, then two inverters
-xsa gsb vss sa vdd vss cmos_nor2 wn=0.84 wp=1.68
-xsab gs vss sab vdd vss cmos_nor2 wn=0.84 wp=1.68
-xs1 sa sab vss vdd vss vdd s1 s1b vbn vbp vdd vss delay_element
-xsm s1b s1m vdd vss cmos_inv wn=0.84 wp=1.68
-xsmb s1 s1mb vdd vss cmos_inv wn=0.84 wp=1.68
+* sel path: two inverters to element 0's switch gates
+* No replica element here. With one, sel rose only 6 to 180 ps before ri at ss -40 C, later the later fb was,
+* and element 0's switches were still turning on as ri arrived, so the first lap after each injection took
+* 0.75 of the last error into the next and the loop rang (doc/failures.rst). sel and selb are one gate apart,
+* which is harmless, since the set waits for element 0's mid-lap edge and both of its inputs are then low.
+xsm gs s1m vdd vss cmos_inv wn=0.84 wp=1.68
+xsmb gsb s1mb vdd vss cmos_inv wn=0.84 wp=1.68
 xsd s1m sel vdd vss cmos_inv wn=1.68 wp=3.36         $ element 0's four switch gates on each side
 xsdb s1mb selb vdd vss cmos_inv wn=1.68 wp=3.36
-xs1l s1 s1l vdd vss tap_buffer                      $ the replica's outputs carry a line node's tap load
-xs1bl s1b s1bl vdd vss tap_buffer
 
 * estimated wire loads
 cw1 sel vss 4f

@@ -2,7 +2,7 @@
 .subckt loop_core ref enable last_lap vctrl vbuf fb ri ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph0b ph4b vdd vss
 xbias vctrl vbn vbp vdd vss delay_bias
 xref ref ref_int ref_copy ref_late vdd vss ref_buffer
-* the injection path's four elements starve from a half-size bias copy of their own: they switch once a cycle,
+* the injection path's three elements starve from a half-size bias copy of their own: they switch once a cycle,
 * and on the line's bias their kick left the laps after each injection up to 18 ps long, decaying over the
 * cycle (window runs of 2026-12-21 15:07, doc/failures.rst)
 xbias_inj vctrl vbn_inj vbp_inj vdd vss inject_bias

@@ -79,22 +79,22 @@ The block benches below show the loop core before any loop run. The ring figures
 
 G = Icp K_T / C with the 15 pF filter (16.9 pF at ss, 13.4 pF at ff). K_T spreads by 5.2 over the pairs, because the element's unstarved delay takes most of the lap at ss. The pump's current is a fixed fraction of the line's bias current plus a corner sense, which adds a current where the transistors are slow and nothing at ff, so G stays between 0.51 and 0.65. The pump's supply current at tt, 27 C and lock rose from 214 uA to 308 uA with the sense (gain runs of 08:03 and 09:24). The pump bench (``signoff sim signoff/zamtofstamp.toml pump --corner CORNER``, 2026-12-21 08:44 to 08:54) gives phase margins of 78.6 (tt), 81.1 (ss) and 72.0 degrees (ff), the replica loop the worst at each.
 
-The injection path's four elements (the arming replica, ri's two and sel's) starve from a half-size copy of the line's bias. They switch once a cycle, and on the line's own bias their kick made the laps after each injection up to 18 ps long, decaying over the cycle. On the copy the drift summed over a cycle fell from about 64 ps to about 20 ps in the same window runs (2026-12-21 15:07, `doc/failures.rst`), but the first lap after each injection is still much longer than the other fifteen, and the taps miss their row (tap_position under Results). The arming passes one replica element where ri's path has two, and a late flag's up pulse ends at fb's first edge after the flag.
+The injection path's three elements (the arming replica and ri's two) starve from a half-size copy of the line's bias. They switch once a cycle, and on the line's own bias their kick made the laps after each injection up to 18 ps long, decaying over the cycle. On the copy the drift summed over a cycle fell from about 64 ps to about 20 ps in the same window runs (2026-12-21 15:07, `doc/failures.rst`), but the first lap after each injection is still much longer than the other fifteen, and the taps miss their row (tap_position under Results). The arming passes one replica element where ri's path has two, and a late flag's up pulse ends at fb's first edge after the flag. sel is set from element 0's mid-lap edge through gates alone, so that it has settled well before ri arrives, and the replica elements tie their unused inputs high, as the line's elements do (`doc/failures.rst`).
 
 With the line held at its lock voltage and equal edges on ri and fb, the detector and pump pump no net charge with fb 24.9 ps (tt -40 C) and 24.2 ps (ff 125 C) before ri (balance bench runs of 2026-12-21 10:02, the deck that `make balance-table` runs at the six pairs; the other pairs were not run), so the balance no longer moves with the corner. That offset alone lies outside the 20 ps band of static_phase_error, and a loop that settles on it misses the row.
 
-In the loop the balance moves with the corner. Runs from vctrl held at the ring's lock voltage until enable (``make loop-held``'s deck, 2026-12-22 14:50) give the error at which the pump's vctrl step is zero, and the first lap after each injection fitted against the last error:
+In the loop the balance moves with the corner. Runs from vctrl held at the ring's lock voltage until enable (``make loop-held``'s deck on the present tree, 2026-12-22 15:06) give the error at which the pump's vctrl step is zero, and the first lap after each injection fitted against the last error:
 
 | Pair | Loop balance (ps) | Balance bench (ps) | First lap excess (ps) | Memory of the error |
 | --- | --- | --- | --- | --- |
-| tt -40 C | +9 | -21.0 | 54 | 0.16 |
-| tt 125 C | +4 | -20.2 | 57 | 0.22 |
-| ss -40 C | +43 | -10.4 | 165 | 0.75 |
-| ss 125 C | +30 | -15.2 | 101 | 0.47 |
-| ff -40 C | -34 | -38.6 | 11 | 0.06 |
-| ff 125 C | -24 | -32.9 | 34 | 0.06 |
+| tt -40 C | -9 | -21.0 | 43 | 0.12 |
+| tt 125 C | -15 | -20.2 | 60 | 0.18 |
+| ss -40 C | +9 | -10.4 | 47 | 0.14 |
+| ss 125 C | -3 | -15.2 | 63 | 0.11 |
+| ff -40 C | -43 | -38.6 | 23 | 0.03 |
+| ff 125 C | -34 | -32.9 | 48 | 0.07 |
 
-The balance bench column is the bench with ideal edges at the same lock voltages (runs of 2026-12-22 14:40). With ideal edges the detector balances 10 to 39 ps early, and in the loop it takes ri later by up to 52 ps at ss, so the loop's balance spans 77 ps. The memory is the ringing's cause. The error then follows e(k+1) = (1 + m - G) e(k) - m e(k-1), whose poles have a magnitude of sqrt(m) for any G, so at ss -40 C the loop rings with a period of about seven cycles and loses only 13 % a cycle (``doc/failures.rst``).
+The balance bench column is the bench with ideal edges at the same lock voltages (runs of 2026-12-22 14:21). With ideal edges the detector balances 10 to 39 ps early, most at ff, where the pump current is least, and in the loop it sees ri later than with ideal edges by 5 to 20 ps at tt and ss. The loop's balance therefore spans 52 ps, and the ff pairs settle outside the 20 ps band. The memory makes the error follow e(k+1) = (1 + m - G) e(k) - m e(k-1), whose poles have a magnitude of sqrt(m) for any G. Before sel's path was shortened it was 0.75 at ss -40 C, where the loop rang with a period of about seven cycles, and with m at most 0.18 the loop settles in a few cycles (``doc/failures.rst``). Note that with xtrtol at 3 the settled errors still scatter by about 10 ps from cycle to cycle.
 
 ## Results
 

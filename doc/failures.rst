@@ -234,11 +234,11 @@ Loop runs from vctrl held at the ring's lock voltage until enable (the held star
 
 Detector balance in the loop
 ----------------------------
-The held-start runs above also give the error at which the pump's vctrl step is zero, the balance that the loop settles on: -34 (ff -40 C), -24 (ff 125 C), +43 (ss -40 C), +30 (ss 125 C), +9 (tt -40 C) and +4 ps (tt 125 C). The balance bench, with ideal 120 ps edges on ri and fb at the same lock voltages (runs of 2026-12-22 14:21), gives -38.6, -32.9, -10.4, -15.2, -21.0 and -20.2 ps, and a copy of it with 50 ns windows, the loop's period, gave the same at ff, ss and tt -40 C. In the loop the detector therefore takes ri 4 to 8 ps later at ff, 24 to 30 ps later at tt and 45 to 52 ps later at ss than with ideal edges, and that is the larger part of the 77 ps spread between corners. Scratch copies of the balance bench at ff and ss -40 C tried three changes to the detector's own balance. The pump's pfet dummy at 6.5 and 8 um in place of 5 um moved it by less than 0.5 ps, and a reset two stages longer by 1.1 ps, so neither the dummies' channel charge nor the overlap of up and down sets it. The up switch's driver moved it by +9.7 (ff) and +5.8 ps (ss) with a pfet twice as wide, and by +14.8 and +14.3 ps with an nfet half as wide. That shifts every corner alike and leaves the spread, so none of the three is built in.
+The held-start runs above also give the error at which the pump's vctrl step is zero, the balance that the loop settles on: -34 (ff -40 C), -24 (ff 125 C), +43 (ss -40 C), +30 (ss 125 C), +9 (tt -40 C) and +4 ps (tt 125 C). The balance bench, with ideal 120 ps edges on ri and fb at the same lock voltages (runs of 2026-12-22 14:21), gives -38.6, -32.9, -10.4, -15.2, -21.0 and -20.2 ps, and a copy of it with 50 ns windows, the loop's period, gave the same at ff, ss and tt -40 C. In the loop the detector therefore takes ri 4 to 8 ps later at ff, 24 to 30 ps later at tt and 45 to 52 ps later at ss than with ideal edges, and that is the larger part of the 77 ps spread between corners. Scratch copies of the balance bench at ff and ss -40 C tried three changes to the detector's own balance. The pump's pfet dummy at 6.5 and 8 um in place of 5 um moved it by less than 0.5 ps, and a reset two stages longer by 1.1 ps, so neither the dummies' channel charge nor the overlap of up and down sets it. The up switch's driver moved it by +9.7 (ff) and +5.8 ps (ss) with a pfet twice as wide, and by +14.8 and +14.3 ps with an nfet half as wide. That shifts every corner alike and leaves the spread, so none of the three closes it alone.
 
 The later ri is its edge, not the detector. A scratch copy of the loop bench at ss -40 C with the held start, saving the detector's inputs (run of 2026-12-22 14:40, four injections), gives rp_tap 305 to 310 ps after ri's mid-rail crossing and ph15 243 to 254 ps after fb's, while from the taps to the flip-flops' clocks both paths take 421 to 431 ps. ri climbs from 50 to 70 % of the supply in 124 to 129 ps where fb takes 66 to 77 ps, and rib falls 58 ps before ri rises. yb7 leads fb by about as much in the line (54 to 68 ps), so that skew is not the difference. The cause was the tie of the replica elements' unused inputs. The line's elements tie both b and bb high, and the replica elements tied b low, which turns on the unused branch's input pfet and hangs its switch node on the output. The ring bench had already shown that tie 3 % slow. With both tied high, ri climbs from 50 to 70 % in 93 to 96 ps and rp_tap follows ri by 273 to 276 ps, against 248 to 255 ps for ph15 after fb (same saved nodes, 2026-12-22 15:01). The 20 to 25 ps left is not explained yet.
 
-With both changes the held-start runs (2026-12-22 15:06) put the loop's balance at -43 (ff -40 C), -34 (ff 125 C), +9 (ss -40 C), -3 (ss 125 C), -9 (tt -40 C) and -15 ps (tt 125 C). The ff pairs now set the spread, and there the detector's own balance is what lies outside the band. Its offset times the pump current is about 1 fC at every pair but ss 125 C, so it behaves as a fixed charge a cycle, which weighs most at ff, where the pump current is least. A pump with twice the line-tracking current (pump_core's ratio at 1.6) took the balance bench at ff -40 C from -38.6 to -27.2 ps (runs of 2026-12-22 15:15), and the held-start loop runs at four pairs (15:17) to -27 (ff -40 C), -29 (ff 125 C), +13 (ss -40 C) and -11 ps (tt 125 C). Adding the up driver's wider pfet gave -25, -19, +17 and -6 ps. Neither closes the spread, and both raise G at ff to about 0.95, so neither is built in. On the balance bench at ff -40 C, halving the pump's pfet switches and their dummy gave -32.2 ps and halving the nfet switches and theirs -27.0 ps (runs of 2026-12-22 15:37), so the switches carry part of the charge. Neither has been run at ss, where the narrower switches lose headroom at the larger pump current, and neither is built in. The rest of the fixed charge has not been found.
+With both changes the held-start runs (2026-12-22 15:06) put the loop's balance at -43 (ff -40 C), -34 (ff 125 C), +9 (ss -40 C), -3 (ss 125 C), -9 (tt -40 C) and -15 ps (tt 125 C). The ff pairs now set the spread, and there the detector's own balance is what lies outside the band. Its offset times the pump current is about 1 fC at every pair but ss 125 C, so it behaves as a fixed charge a cycle, which weighs most at ff, where the pump current is least. A pump with twice the line-tracking current (pump_core's ratio at 1.6) took the balance bench at ff -40 C from -38.6 to -27.2 ps (runs of 2026-12-22 15:15), and the held-start loop runs at four pairs (15:17) to -27 (ff -40 C), -29 (ff 125 C), +13 (ss -40 C) and -11 ps (tt 125 C). Adding the up driver's wider pfet gave -25, -19, +17 and -6 ps. Neither closes the spread, and both raise G at ff to about 0.95, so the ratio stays at 0.8. On the balance bench at ff -40 C, halving the pump's pfet switches and their dummy gave -32.2 ps and halving the nfet switches and theirs -27.0 ps (runs of 2026-12-22 15:34), so the switches carry part of the charge. At ss the narrower nfets moved it the other way, to -18.6 (ss -40 C) and -27.8 ps (ss 125 C), while tt moved by +2 to +5 and ff 125 C to -23.2 ps (runs of 2026-12-22 15:45), so they narrow the spread, and the narrower pfets shifted every corner up alike. The 2 um nfet switches, with a 1 um dummy and the replica leg's switch copy at 2 um as well, are now built in, together with the up driver's wider pfet, which moves every pair later by 6 to 10 ps. Held-start runs of the present tree (2026-12-22 15:48 and 15:58) settle at -0.4 (tt -40 C), +0.3 (tt 125 C), +10.6 (ss -40 C), -2.1 (ss 125 C), +20.3 (ff -40 C) and -47.2 ps (ff 125 C), the mean of each run's last six injections. The same changes with the up driver's nfet at half width in place of the wider pfet settled ss -40 C at about +25 ps. ff 125 C stays 30 to 47 ps early, and the cause of the difference between the ff pairs, which the balance bench does not show (-38.6 and -32.9 ps, and -33.0 ps at ff 125 C with 50 ns windows, run of 15:58), has not been found.
 
 Tap edges drifting through the reference cycle
 ----------------------------------------------
@@ -250,7 +250,7 @@ In the sign-off's taps deck the loop's first cycle, which steers the main run's 
 
 The testmode deck counts the same false rise
 --------------------------------------------
-The testmode deck reads each injection during the run and counts ri's rises from time zero. At tt and ss the operating point leaves ri just below mid-rail, so its first crossing, at a few femtoseconds, is counted as the first injection and every later error is read against the wrong fb edge. In the clean-clone runs of 2026-12-21 10:29 and 16:59 the first stage therefore read no injection at tt and ss and never entered test mode, while at ff it read -1.8 ns, +0.72 ns and so on. Both decks now count from enable. At tt the testmode deck then read every injection (run of 2026-12-22 15:27), but the loop showed no ten in a row within 20 ps in the first stage's 1 us, so test mode was still not entered.
+The testmode deck reads each injection during the run and counts ri's rises from time zero. At tt and ss the operating point leaves ri just below mid-rail, so its first crossing, at a few femtoseconds, is counted as the first injection and every later error is read against the wrong fb edge. In the clean-clone runs of 2026-12-21 10:29 and 16:59 the first stage therefore read no injection at tt and ss and never entered test mode, while at ff it read -1.8 ns, +0.72 ns and so on. Both decks now count from enable. At tt the testmode deck then read every injection (run of 2026-12-22 15:27), but the loop showed no ten in a row within 20 ps in the first stage's 1 us, so test mode was still not entered. After the pump's nfet switches were narrowed, the run at tt of 16:10 showed its lock and entered test mode.
 
 Loop inside the whole converter
 -------------------------------

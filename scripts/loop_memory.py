@@ -12,6 +12,9 @@ from injection import LAP, T_REF, crossings, injection_errors, read_waveform, wi
 NEAR = 300e-12
 MIN_POINTS = 4
 
+# the settled error is the mean of this many last injections
+SETTLED = 6
+
 # vctrl is read this long before and after the injection, so the step holds the whole pump pulse
 BEFORE = 2e-9
 AFTER = 5e-9
@@ -45,7 +48,9 @@ def cycles(columns, vdd):
 
 def fit(points):
     """Figures from straight lines through the points: the first lap is LAP + excess + memory * error, and the
-    vctrl step crosses zero at the balance error."""
+    vctrl step crosses zero at the balance error. The settled error is the mean of the last SETTLED errors.
+    The balance leans on the larger errors of acquisition, so where the step is not straight in the error the
+    two differ."""
     if len(points) < MIN_POINTS:
         raise ValueError(f"{len(points)} injections within {NEAR * 1e12:.0f} ps, {MIN_POINTS} needed")
     errors = numpy.array([point[0] for point in points])
@@ -56,7 +61,8 @@ def fit(points):
     if slope <= 0:
         raise ValueError("vctrl does not rise with a later fb; the pump's sign is wrong or the fit failed")
     return {"lap_memory": memory, "first_lap_excess_ps": (intercept - LAP) * 1e12,
-            "loop_balance_ps": -offset / slope * 1e12, "pump_step_uv_per_ps": slope * 1e-6}
+            "loop_balance_ps": -offset / slope * 1e12, "pump_step_uv_per_ps": slope * 1e-6,
+            "settled_error_ps": numpy.mean(errors[-SETTLED:]) * 1e12}
 
 
 def main():

@@ -62,8 +62,8 @@ xdcl dc2 vdd dcl vdd vss cmos_nand2 wn=2.52 wp=5.04      $ up's dump driver, as 
 * off first, its source node floated and most of its channel charge went to vctrl, about 1 fC of net down
 * charge a cycle, which held fb 35 to 50 ps behind ri at lock with ideal input edges.
 xuo ua uc2 xlb uo vdd vss cmos_nand3 wn=2.52 wp=2.52     $ up also carries the late pulse (xlb low)
-xub uo upb vdd vss cmos_inv wn=2.52 wp=5.04              $ the 10 um pfet switch
-xdo da dc2 vdd dn vdd vss cmos_nand3 wn=2.52 wp=2.52     $ the 4 um nfet switch, the same gate as up's
+xub uo upb vdd vss cmos_inv wn=2.52 wp=10.08             $ the 10 um pfet switch; a fast rise ends up's pulse on time, about 6 to 10 ps earlier than with a 5 um pfet
+xdo da dc2 vdd dn vdd vss cmos_nand3 wn=2.52 wp=2.52     $ the 2 um nfet switch, the same gate as up's
 
 * dump switches
 xuu uc2 xlb up vdd vss cmos_nand2 wn=2.52 wp=5.04        $ dump pfet switch and its dummy

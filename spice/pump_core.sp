@@ -33,23 +33,23 @@ xpup sup pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=1
 * down source, its gate set by the replica leg's amplifier
 xndn sdn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58      $ low overdrive, 0.25 V at the bottom of the range
 
-* steering pairs, the pfets 2.5 times the nfets for the same drop; the detector drives them in that ratio
+* steering pairs: 10 um pfets and 2 um nfets; the narrower nfets move the loop's balance by less between ff and ss
 xsu1 vctrl upb sup vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ a weaker switch lifts sup into the source's triode at ss
 xsu2 dump up sup vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsd1 vctrl dn sdn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ light gates for 100 ps pulses
-xsd2 dump dnb sdn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsd1 vctrl dn sdn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ light gates for 100 ps pulses; at 4 um the loop balanced 12 ps earlier at ff and 8 ps later at ss
+xsd2 dump dnb sdn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * half-size dummies on vctrl, driven in antiphase, take up the channel charge and gate feedthrough that the
 * vctrl switches leave at each pulse edge
 xdu vctrl up vctrl vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xdd vctrl dnb vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdd vctrl dnb vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica leg, never switched: the amplifier holds rep at vctrl through the down gate, so the down source sinks
 * the up source's current at the lock voltage. Driving the main leg's dump node instead let the gate wind up
 * while a long dn pulse starved that node, and the loop emptied vctrl after enable.
 xpupr rsup pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58     $ copies of the sources and of the closed switches
 xsur rep vss rsup vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsdr rep vdd rsdn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsdr rep vdd rsdn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xndnr rsdn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Miller compensation of the replica amplifier across the down source

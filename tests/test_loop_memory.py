@@ -46,6 +46,8 @@ def test_known_memory_excess_and_balance():
     assert figures["first_lap_excess_ps"] == pytest.approx(100, abs=2)
     assert figures["loop_balance_ps"] == pytest.approx(30, abs=2)
     assert figures["pump_step_uv_per_ps"] == pytest.approx(3, rel=0.05)
+    # mean of the last six errors that have a cycle after them: -80, 10, 90, 30, -20, 150
+    assert figures["settled_error_ps"] == pytest.approx(30, abs=0.5)
 
 
 def test_negative_memory_and_early_balance():

@@ -77,24 +77,24 @@ The block benches below show the loop core before any loop run. The ring figures
 | ff -40 C | 0.728 | 327 | 1.24 | 23.8 | 0.06 | -0.25 | 0.58 |
 | ff 125 C | 0.675 | 225 | 1.02 | 33.5 | 0.08 | -0.05 | 0.56 |
 
-G = Icp K_T / C with the 15 pF filter (16.9 pF at ss, 13.4 pF at ff). K_T spreads by 5.2 over the pairs, because the element's unstarved delay takes most of the lap at ss. The pump's current is a fixed fraction of the line's bias current plus a corner sense, which adds a current where the transistors are slow and nothing at ff, so G stays between 0.51 and 0.65. The pump's supply current at tt, 27 C and lock rose from 214 uA to 308 uA with the sense (gain runs of 08:03 and 09:24). The pump bench (``signoff sim signoff/zamtofstamp.toml pump --corner CORNER``, 2026-12-21 08:44 to 08:54) gives phase margins of 78.6 (tt), 81.1 (ss) and 72.0 degrees (ff), the replica loop the worst at each.
+G = Icp K_T / C with the 15 pF filter (16.9 pF at ss, 13.4 pF at ff). K_T spreads by 5.2 over the pairs, because the element's unstarved delay takes most of the lap at ss. The pump's current is a fixed fraction of the line's bias current plus a corner sense, which adds a current where the transistors are slow and nothing at ff, so G stays between 0.51 and 0.65. The pump's supply current at tt, 27 C and lock rose from 214 uA to 308 uA with the sense (gain runs of 08:03 and 09:24). The pump bench (``signoff sim signoff/zamtofstamp.toml pump --corner CORNER``, runs of 2026-12-22 15:58 with the 2 um nfet switches of the present tree) gives phase margins of 78.5 (tt), 81.0 (ss) and 71.9 degrees (ff), the replica loop the worst at each.
 
 The injection path's three elements (the arming replica and ri's two) starve from a half-size copy of the line's bias. They switch once a cycle, and on the line's own bias their kick made the laps after each injection up to 18 ps long, decaying over the cycle. On the copy the drift summed over a cycle fell from about 64 ps to about 20 ps in the same window runs (2026-12-21 15:07, `doc/failures.rst`), but the first lap after each injection is still much longer than the other fifteen, and the taps miss their row (tap_position under Results). The arming passes one replica element where ri's path has two, and a late flag's up pulse ends at fb's first edge after the flag. sel is set from element 0's mid-lap edge through gates alone, so that it has settled well before ri arrives, and the replica elements tie their unused inputs high, as the line's elements do (`doc/failures.rst`).
 
 With the line held at its lock voltage and equal edges on ri and fb, the detector and pump pump no net charge with fb 24.9 ps (tt -40 C) and 24.2 ps (ff 125 C) before ri (balance bench runs of 2026-12-21 10:02, the deck that `make balance-table` runs at the six pairs; the other pairs were not run), so the balance no longer moves with the corner. That offset alone lies outside the 20 ps band of static_phase_error, and a loop that settles on it misses the row.
 
-In the loop the balance moves with the corner. Runs from vctrl held at the ring's lock voltage until enable (``make loop-held``'s deck on the present tree, 2026-12-22 15:06) give the error at which the pump's vctrl step is zero, and the first lap after each injection fitted against the last error:
+In the loop the balance moves with the corner. Runs from vctrl held at the ring's lock voltage until enable (``make loop-held``'s deck on the present tree, runs of 2026-12-22 15:48 and 15:58) give the mean error of the last six injections, the error at which a straight line through the pump's vctrl steps crosses zero, and the first lap after each injection fitted against the last error:
 
-| Pair | Loop balance (ps) | Balance bench (ps) | First lap excess (ps) | Memory of the error |
-| --- | --- | --- | --- | --- |
-| tt -40 C | -9 | -21.0 | 43 | 0.12 |
-| tt 125 C | -15 | -20.2 | 60 | 0.18 |
-| ss -40 C | +9 | -10.4 | 47 | 0.14 |
-| ss 125 C | -3 | -15.2 | 63 | 0.11 |
-| ff -40 C | -43 | -38.6 | 23 | 0.03 |
-| ff 125 C | -34 | -32.9 | 48 | 0.07 |
+| Pair | Settled error (ps) | Fitted balance (ps) | Balance bench (ps) | First lap excess (ps) | Memory of the error |
+| --- | --- | --- | --- | --- | --- |
+| tt -40 C | -0.4 | +8 | -21.0 | 46 | 0.17 |
+| tt 125 C | +0.3 | -1 | -20.2 | 60 | 0.18 |
+| ss -40 C | +10.6 | +16 | -10.4 | 47 | 0.17 |
+| ss 125 C | -2.1 | +2 | -15.2 | 63 | 0.11 |
+| ff -40 C | +20.3 | -14 | -38.6 | 25 | 0.06 |
+| ff 125 C | -47.2 | -17 | -32.9 | 48 | 0.06 |
 
-The balance bench column is the bench with ideal edges at the same lock voltages (runs of 2026-12-22 14:21). With ideal edges the detector balances 10 to 39 ps early, most at ff, where the pump current is least, and in the loop it sees ri later than with ideal edges by 5 to 20 ps at tt and ss. The loop's balance therefore spans 52 ps, and the ff pairs settle outside the 20 ps band. The memory makes the error follow e(k+1) = (1 + m - G) e(k) - m e(k-1), whose poles have a magnitude of sqrt(m) for any G. Before sel's path was shortened it was 0.75 at ss -40 C, where the loop rang with a period of about seven cycles, and with m at most 0.18 the loop settles in a few cycles (``doc/failures.rst``). Note that with xtrtol at 3 the settled errors still scatter by about 10 ps from cycle to cycle.
+The balance bench column is the bench with ideal edges at the same lock voltages, before the pump's nfet switches were narrowed and the up switch's driver widened (runs of 2026-12-22 14:21). With ideal edges the detector balanced 10 to 39 ps early, most at ff, where the pump current is least, and in the loop it sees ri later than with ideal edges by 5 to 20 ps at tt and ss. The two changes to the pump and its driver moved the ff pairs later and the ss pairs earlier. At ff the pump's steps are not straight in the error, so the fitted balance and the settled error part, and ff 125 C still settles about 30 to 47 ps early. The memory makes the error follow e(k+1) = (1 + m - G) e(k) - m e(k-1), whose poles have a magnitude of sqrt(m) for any G. Before sel's path was shortened it was 0.75 at ss -40 C, where the loop rang with a period of about seven cycles, and with m at most 0.18 the loop settles in a few cycles (``doc/failures.rst``). Note that with xtrtol at 3 the settled errors still scatter by about 10 ps from cycle to cycle.
 
 ## Results
 
@@ -105,7 +105,7 @@ All figures are schematic, since no block is drawn yet. Unless a row says otherw
 | lock_time (loop, one start from the preset, three corners at -40 C and 125 C) | 2.0 us | fails at every pair. In the clean-clone run no other pair than ff -40 C showed ten injections in a row within 20 ps by 0.505 us after enable: tt 125 C ends within -11.5 to +25.3 ps, tt -40 C within -28.5 to +17.3 ps, ss 125 C settles 17 to 31 ps late, ff 125 C 39 to 71 ps early and ss -40 C rings by up to 180 ps. At ff -40 C the loop bench's script gave 0.356 us, but the bench ends a start once ten injections lie in the band and hangs no channel on the taps, so it never showed that this lock holds, and in the clean-clone run of 2026-12-22 05:21 it showed no ten in a row there (of its last twelve injections one erred by -25.0 ps and the others by at most 14.1 ps). Runs at ff, 1.98 V, -40 C from vctrl = 0.7463 V, enabled at once, settle with fb 30 to 37 ps ahead of ri for the loop core alone, wired as the loop bench wires it, and 52 to 58 ps ahead for the top level with both channels on the taps, with vctrl unmoving over the last eight reference cycles | no |
 | static_phase_error (loop) | 20 ps | fails at every pair: fb settles 30 to 37 ps ahead of ri at ff -40 C (52 to 58 ps with both channels on the taps, runs under lock_time), 39 to 71 ps ahead at ff 125 C and 17 to 31 ps behind at ss 125 C, and tt and ss -40 C show no hold within 20 ps (lock_time); the balance bench balances the pump with fb about 25 ps ahead of ri (above) | no |
 | loop_stability (loop) | 1.0 | 0.86 (tt 125 C), 0.37 (ss -40 C), 0.55 (ss 125 C); not printed at tt -40 C, ff -40 C and ff 125 C, where acquisition leaves only one pair of errors between 100 ps and 2 ns. On the present tree, whose bias copy is the same devices as its own cell, the loop runs at tt of 2026-12-21 18:40 gave 0.85 at 125 C and none at -40 C, and were judged with their figures | no |
-| pump_stability (pump) | 60 deg | 78.6 (tt), 81.1 (ss), 72.0 (ff), the replica loop the worst at each (pump runs of 2026-12-21 18:10 on the present tree; in the clean-clone run none at ss) | yes |
+| pump_stability (pump) | 60 deg | 78.5 (tt), 81.0 (ss), 71.9 (ff), the replica loop the worst at each (pump runs of 2026-12-22 15:58 on the present tree; in the clean-clone run none at ss) | yes |
 | tap_position (taps, 20 mismatch samples, tt) | 40 ps | fails on the schematic line at nominal, before layout and mismatch. In loop runs from power-up with both channels' loads on the taps, every tap edge of the last four reference cycles lay up to 50 ps (tt), 118 ps (ss), 45 ps (ff) and 62 ps (ss, 1.62 V, 125 C) from its ideal place. The first lap after each injection is 77 to 137 ps too long and the other fifteen are short, a sawtooth over the cycle. The sign-off's taps bench printed no figure, because its main run's injections lay 183 ps to 47 ns off | no |
 | fine_lsb_min (fine) | 19.53 ps | 20.37 (tt -40 C), 16.02 (tt 125 C), 24.01 (ss -40 C), 15.77 (ss 125 C), 16.34 (ff -40 C), 16.97 (ff 125 C) (fine runs of 2026-12-21 18:40 on a clean clone of c76ee55; in the clean-clone run, with delay_bias written with a size parameter, 23.00, 15.47, 18.37 and 14.74 at the last four) | no |
 | fine_lsb_max (fine) | 29.30 ps | 28.20, 19.17, 26.63, 17.40, 22.72, 19.21 (same order and runs; 28.20 the largest in the clean-clone run too) | yes |

@@ -281,3 +281,7 @@ The arming now passes one replica element instead of two, which brings it about 
 Pump bench operating point and the order of the netlist
 -------------------------------------------------------
 In the clean-clone run of 2026-12-21 10:29 the pump bench printed no phase margin at ss. With the pad's precharge path on, gmin and source stepping both failed, ngspice fell back on a transient operating point, and the loop gain from there never crossed unity. The pump core's netlist differed from the one the pump runs of 08:44 to 08:54 had passed on only in the place of one device line (the up mirror's diode), so the operating-point search depends on the order in which the devices are read. More iterations with finer gmin and source steps lost the tt margin as well, and a shunt resistance on every node or the KLU solver did not help at ss. With the earlier order restored the bench gives 78.6 (tt), 81.1 (ss) and 72.0 degrees (ff) again (runs of 2026-12-21 12:22). It happened again in the clean-clone run of 2026-12-21 16:59, where delay_bias had been written with a size parameter (its widths as expressions such as {60*s}, the same devices at s = 1): the pad-precharge operating point at ss fell back on a transient solution and no margin was printed, while with delay_bias's earlier text the bench gave 81.1 degrees at ss (run of 2026-12-21 18:05). The half-size copy for the injection path is therefore a cell of its own (inject_bias) and delay_bias keeps its text. The bench still needs nodesets for the corner sense's nodes, or a start from a settled transient, so that its result does not hang on the netlist's text.
+
+Loop stalled by a reference edge injected before sel
+----------------------------------------------------
+In the clean-clone run of 2026-12-22 16:30 the testmode deck at ff (1.98 V, 125 C), started from vctrl held at the corner's lock voltage, lost its loop in the second cycle. The first cycle came 3.07 ns fast and the pump's answer left the line about 0.9 ns slow in the next. A copy of the deck saving the injection's nodes (run of 2026-12-22 17:14) shows the order. The ri flip-flop was armed 0.92 ns before the reference edge, ri rose at 115.763 ns, and sel rose only at 115.784 ns, from lap 15's mid-lap edge of the slow line. Element 0 then took ri's state while the line's own edge was still in flight, the ring stopped with fb low, and the up pulse, which ends at fb's next edge, ran on and took vctrl to the supply. The same deck on the tree before the injection path changed (sel through a replica element, b tied low) kept injecting every cycle (that deck still counted ri from time zero, so its errors are not quoted), and with the injection path's change alone it stalled as well (runs of 2026-12-22 17:12). A reference edge is flagged late only when it comes before the arming, so a line that lags by more than sel's lead on ri, but less than the arming's lead on the reference, can inject ri before sel. The loop bench from the preset and the convert deck at ff did not meet it. The fix must keep ri's flip-flop from firing before sel is up without flagging a locked loop late, and has not been made.

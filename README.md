@@ -98,41 +98,39 @@ The balance bench column is the bench with ideal edges at the same lock voltages
 
 ## Results
 
-All figures are schematic, since no block is drawn yet. Unless a row says otherwise they come from one run of `.ci/run` on a clean clone of commit 7a869e4 with an empty HOME, started 2026-12-21 16:59 (8 cores, `signoff run -j 8`). Its verdict was SIGNOFF FAIL for two faults that are mended in the tree as it stands. The pump bench printed no phase margin at ss, because its operating point with the pad precharging depends on the netlist's text and delay_bias had been written with a size parameter; delay_bias has its earlier text again and the injection path's half-size copy is its own cell (pump runs of 2026-12-21 18:10 below). And the loop and convert runs read each injection during the run, and the last search for the next one ends without a find, which voids a run's figures unless the bench lists it as may_fail; the two benches now list it. The loop and convert figures below are the scripts' output on that run's waveforms. Rows that are not met stand in `signoff/pending` with their reasons.
+All figures are schematic, since no block is drawn yet. Unless a row says otherwise they come from one run of `.ci/run` on a clean clone of commit 9a25dbf with an empty HOME, started 2026-12-22 16:30 (8 cores, `signoff run -j 8`). Its verdict was SIGNOFF OPEN, and every row that failed stands in `signoff/pending` with its reason.
 
 | Row | Limit | Figure | Met |
 | --- | --- | --- | --- |
-| lock_time (loop, one start from the preset, three corners at -40 C and 125 C) | 2.0 us | fails at every pair. In the clean-clone run no other pair than ff -40 C showed ten injections in a row within 20 ps by 0.505 us after enable: tt 125 C ends within -11.5 to +25.3 ps, tt -40 C within -28.5 to +17.3 ps, ss 125 C settles 17 to 31 ps late, ff 125 C 39 to 71 ps early and ss -40 C rings by up to 180 ps. At ff -40 C the loop bench's script gave 0.356 us, but the bench ends a start once ten injections lie in the band and hangs no channel on the taps, so it never showed that this lock holds, and in the clean-clone run of 2026-12-22 05:21 it showed no ten in a row there (of its last twelve injections one erred by -25.0 ps and the others by at most 14.1 ps). Runs at ff, 1.98 V, -40 C from vctrl = 0.7463 V, enabled at once, settle with fb 30 to 37 ps ahead of ri for the loop core alone, wired as the loop bench wires it, and 52 to 58 ps ahead for the top level with both channels on the taps, with vctrl unmoving over the last eight reference cycles | no |
-| static_phase_error (loop) | 20 ps | fails at every pair: fb settles 30 to 37 ps ahead of ri at ff -40 C (52 to 58 ps with both channels on the taps, runs under lock_time), 39 to 71 ps ahead at ff 125 C and 17 to 31 ps behind at ss 125 C, and tt and ss -40 C show no hold within 20 ps (lock_time); the balance bench balances the pump with fb about 25 ps ahead of ri (above) | no |
-| loop_stability (loop) | 1.0 | 0.86 (tt 125 C), 0.37 (ss -40 C), 0.55 (ss 125 C); not printed at tt -40 C, ff -40 C and ff 125 C, where acquisition leaves only one pair of errors between 100 ps and 2 ns. On the present tree, whose bias copy is the same devices as its own cell, the loop runs at tt of 2026-12-21 18:40 gave 0.85 at 125 C and none at -40 C, and were judged with their figures | no |
-| pump_stability (pump) | 60 deg | 78.5 (tt), 81.0 (ss), 71.9 (ff), the replica loop the worst at each (pump runs of 2026-12-22 15:58 on the present tree; in the clean-clone run none at ss) | yes |
-| tap_position (taps, 20 mismatch samples, tt) | 40 ps | fails on the schematic line at nominal, before layout and mismatch. In loop runs from power-up with both channels' loads on the taps, every tap edge of the last four reference cycles lay up to 50 ps (tt), 118 ps (ss), 45 ps (ff) and 62 ps (ss, 1.62 V, 125 C) from its ideal place. The first lap after each injection is 77 to 137 ps too long and the other fifteen are short, a sawtooth over the cycle. The sign-off's taps bench printed no figure, because its main run's injections lay 183 ps to 47 ns off | no |
-| fine_lsb_min (fine) | 19.53 ps | 20.37 (tt -40 C), 16.02 (tt 125 C), 24.01 (ss -40 C), 15.77 (ss 125 C), 16.34 (ff -40 C), 16.97 (ff 125 C) (fine runs of 2026-12-21 18:40 on a clean clone of c76ee55; in the clean-clone run, with delay_bias written with a size parameter, 23.00, 15.47, 18.37 and 14.74 at the last four) | no |
-| fine_lsb_max (fine) | 29.30 ps | 28.20, 19.17, 26.63, 17.40, 22.72, 19.21 (same order and runs; 28.20 the largest in the clean-clone run too) | yes |
-| convert_typical (convert, tt) | 60 ps | fails: in a whole-converter run at tt (every block as transistors, the logic through d_cosim, start and stop from 50 ohm with 100 ps edges, the loop settled), a 160 ns interval whose start fell in the last lap of a reference cycle erred by 98 ps after the run's mean offset was subtracted. The clean-clone run scored one start of six (66.1 ns, code 2709, 24.7 ps from the 13.02 ps offset; codes 203, 322, 563, 1117, 2709, 6555) and gave no figure | no |
-| conversion_error (convert) | 60 ps | fails at tt (98 ps, under convert_typical); none at ss and ff, where the errors of the codes from starts out of lock were -125 to +122 ps (ss) and -91 to +46 ps (ff) | no |
-| power (convert, tt) | 3.0 mW | 2.30 mW | yes |
-| supply_step (tt) | 150 ps | none: one of three conversions started in lock (the +20 mV step, code 3966); the twin gave 3966 and the -20 mV step 3969 | no |
-| test_pad, test_relock (testmode) | 5 mV, 2 us | none: the deck counts a rise of ri at the operating point as the first injection, so its first stage read no injection at tt and ss and no lock at ff within 1 us | no |
-| mux_leakage (leak, 125 C) | 1 nA | 0.601 (tt), 0.073 (ss), 0.079 (ff) | yes |
+| lock_time (loop, one start from the preset, three corners at -40 C and 125 C) | 2.0 us | 0.406 us at ss 125 C; no lock at the other five pairs, whose last eight injections lay within -24 to +32 ps (tt -40 C), -18 to +16 ps (tt 125 C), -4 to +40 ps (ss -40 C), -7 to +48 ps (ff -40 C) and -54 to -13 ps (ff 125 C) | no |
+| static_phase_error (loop) | 20 ps | 3.65 ps at ss 125 C; none at the other pairs (lock_time). Held-start runs settle at -0.4 and +0.3 ps (tt), +10.6 and -2.1 ps (ss) and +20.3 and -47.2 ps (ff) (Loop core above) | no |
+| loop_stability (loop) | 1.0 | 0.553 (ss 125 C), 0.874 (tt 125 C); not printed at the other four pairs, where acquisition leaves fewer than two pairs of errors between 100 ps and 2 ns | no |
+| pump_stability (pump) | 60 deg | 78.5 (tt), 81.0 (ss), 71.9 (ff), the replica loop the worst at each | yes |
+| tap_position (taps, 20 mismatch samples, tt) | 40 ps | none. Each sample's main run starts from a voltage found by a secant on the loop's first cycle from a held vctrl, and that first cycle carries the line's start kick (3 to 5.5 ns fast in some samples), so the main run's injections never came twice within 20 ps. In earlier loop runs from power-up every tap edge of the last four reference cycles lay up to 45 to 118 ps from its ideal place, the first lap after each injection being long (now 23 to 63 ps, Loop core above) | no |
+| fine_lsb_min (fine) | 19.53 ps | 20.37 (tt -40 C), 16.02 (tt 125 C), 24.01 (ss -40 C), 15.77 (ss 125 C), 16.34 (ff -40 C), 16.97 (ff 125 C) | no |
+| fine_lsb_max (fine) | 29.30 ps | 28.20, 19.17, 26.63, 17.40, 22.72, 19.21 (same order) | yes |
+| convert_typical (convert, tt) | 60 ps | none: the whole converter (every block as transistors, the logic through d_cosim, start and stop from 50 ohm with 100 ps edges) gave the six codes 204, 324, 563, 1115, 2710 and 6553, all from starts in cycles out of lock, with errors of -91 to +49 ps against the intervals | no |
+| conversion_error (convert) | 60 ps | none at any corner, for the same reason; the errors of the codes from starts out of lock were -41 to +119 ps (ss) and -130 to +220 ps (ff) | no |
+| power (convert, tt) | 3.0 mW | 2.29 mW | yes |
+| supply_step (tt) | 150 ps | none: no conversion started in lock; the twin gave 3967, the +20 mV step 3966 and the -20 mV step 3969 | no |
+| test_pad, test_relock (testmode) | 5 mV, 2 us | 0.35 mV and 1.18 us at tt; none at ss, where the loop showed no ten injections in a row within 20 ps in 1 us (errors of -2 to +39 ps), and none at ff, where the loop stalled in its second cycle (injection_order in `signoff/pending`) | no |
+| mux_leakage (leak, 125 C) | 1 nA | 0.558 (tt), 0.120 (ss), 0.122 (ff) | yes |
 | logic_bench, logic_reset (Icarus) | 0 | 0 failures, 0 unknown outputs | yes |
 | flow_violations, setup_slack, hold_slack, logic_power (flow) | | 0 violations, setup slack -2.33 ns (slow), hold slack 0.11 ns, logic power 2.94 mW | setup_slack no |
 | model_agreement, model_dnl, model_precision | | no model yet | no |
 
-The clean-clone run took 98 minutes and 599 CPU-minutes (`time`), against the 60 minutes and 400 CPU-minutes that CI aims at. A second clean-clone run, of commit 0986fb3 with the same circuits and benches, started 2026-12-22 05:21, ended SIGNOFF OPEN and took 124 minutes and 769 CPU-minutes, over CI's 120-minute limit; its taps runs took about 11 minutes each and the convert run at tt 67. The wall time of each run, with eight single-threaded runs sharing the eight cores:
+The run took 57 minutes and 350 CPU-minutes (`time`), within the sign-off's budget of 60 minutes and 400 CPU-minutes on 8 cores, though not the 30 minutes that CI aims at. The clean-clone runs of the earlier circuits, started 2026-12-22 05:21 and 07:40, took 124 and 116 minutes. The loop run at ss 125 C, which showed its lock, and the testmode run at ff, whose line stalled, ended early, but why the other loop runs took 8 to 14 minutes against 22 to 28 before has not been looked into. The wall time of each run, with up to eight single-threaded runs sharing the eight cores (ngspice's elapsed time):
 
 | Bench | Runs | Minutes a run | Minutes in all |
 | --- | --- | --- | --- |
-| taps | 20 | 4 to 12 | 188 |
-| loop | 6 | 22 to 28 | 150 |
-| convert | 3 | 36 (ss), 40 (ff), 50 (tt) | 128 |
-| testmode | 3 | 17 to 21 | 57 |
-| supply_step | 1 | 47 | 47 |
-| fine | 6 | 6 to 8 | 41 |
-| pump | 3 | 3 to 6 | 15 |
+| taps | 20 | 4 to 6 | 97 |
+| convert | 3 | 22 (ss), 25 (ff), 32 (tt) | 79 |
+| loop | 6 | 8 to 14 | 62 |
+| testmode | 3 | 2 (ff), 8 (ss), 24 (tt) | 34 |
+| supply_step | 1 | 30 | 30 |
+| fine | 6 | 3 to 4 | 21 |
+| pump | 3 | up to 13 | 21 |
 | leak, flow, logic | 8 | under 1 | 1 |
-
-The runs are dispatched in the order of the specification's rows, so the whole-converter runs start only after the loop, taps and fine runs, 46 minutes into the sign-off, and the convert run at tt, from the preset, ends it.
 
 ## Layout of the repository
 

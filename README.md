@@ -66,7 +66,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 ## Loop core at the six pairs
 
-The block benches below show the loop core before any loop run. The ring figures (lock voltage, K_T and S) are ``make ring`` of 2026-12-20 20:32, since the element has not changed, and the pump figures are ``make gain-table`` of 2026-12-21 09:28 on the pump with its corner sense. ``make window-table`` has not been run since the injection window and the detector were rebuilt.
+The block benches below show the loop core before any loop run. The ring figures (lock voltage, K_T and S) are ``make ring`` of 2026-12-20 20:32, since the element has not changed, and the pump figures are ``make gain-table`` of 2026-12-21 09:28 on the pump with its corner sense, before its nfet switches were narrowed. ``make window-table`` has not been run since the injection window and the detector were rebuilt.
 
 | Pair | Lock vctrl (V) | K_T (ns/V) | S | Icp at lock (uA) | up against dn (%) | buffer offset (mV) | G |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -79,9 +79,9 @@ The block benches below show the loop core before any loop run. The ring figures
 
 G = Icp K_T / C with the 15 pF filter (16.9 pF at ss, 13.4 pF at ff). K_T spreads by 5.2 over the pairs, because the element's unstarved delay takes most of the lap at ss. The pump's current is a fixed fraction of the line's bias current plus a corner sense, which adds a current where the transistors are slow and nothing at ff, so G stays between 0.51 and 0.65. The pump's supply current at tt, 27 C and lock rose from 214 uA to 308 uA with the sense (gain runs of 08:03 and 09:24). The pump bench (``signoff sim signoff/zamtofstamp.toml pump --corner CORNER``, runs of 2026-12-22 15:58 with the 2 um nfet switches of the present tree) gives phase margins of 78.5 (tt), 81.0 (ss) and 71.9 degrees (ff), the replica loop the worst at each.
 
-The injection path's three elements (the arming replica and ri's two) starve from a half-size copy of the line's bias. They switch once a cycle, and on the line's own bias their kick made the laps after each injection up to 18 ps long, decaying over the cycle. On the copy the drift summed over a cycle fell from about 64 ps to about 20 ps in the same window runs (2026-12-21 15:07, `doc/failures.rst`), but the first lap after each injection is still much longer than the other fifteen, and the taps miss their row (tap_position under Results). The arming passes one replica element where ri's path has two, and a late flag's up pulse ends at fb's first edge after the flag. sel is set from element 0's mid-lap edge through gates alone, so that it has settled well before ri arrives, and the replica elements tie their unused inputs high, as the line's elements do (`doc/failures.rst`).
+The injection path's three elements (the arming replica and ri's two) starve from a half-size copy of the line's bias. They switch once a cycle, and on the line's own bias their kick made the laps after each injection up to 18 ps long, decaying over the cycle. On the copy the drift summed over a cycle fell from about 64 ps to about 20 ps in the same window runs (2026-12-21 15:07, `doc/failures.rst`), but the first lap after each injection is still much longer than the other fifteen, and the taps miss their row (tap_position under Results). The arming passes one replica element where ri's path has two, and a late flag's up pulse ends at fb's first edge after the flag. sel is set from element 0's mid-lap edge through gates alone, so that in lock it has settled well before ri arrives, and the replica elements tie their unused inputs high, as the line's elements do (`doc/failures.rst`). A line that lags by more than sel's lead can still have ri injected before sel, which stops the ring (injection_order in `signoff/pending`).
 
-With the line held at its lock voltage and equal edges on ri and fb, the detector and pump pump no net charge with fb 24.9 ps (tt -40 C) and 24.2 ps (ff 125 C) before ri (balance bench runs of 2026-12-21 10:02, the deck that `make balance-table` runs at the six pairs; the other pairs were not run), so the balance no longer moves with the corner. That offset alone lies outside the 20 ps band of static_phase_error, and a loop that settles on it misses the row.
+With the line held at its lock voltage and equal ideal edges on ri and fb (the balance bench, the deck that `make balance-table` runs), the detector and pump pumped no net charge with fb 10 to 39 ps before ri, most at ff (runs of 2026-12-22 14:21, before the pump's nfet switches were narrowed, column below). The offset times the pump current is about 1 fC at five of the six pairs, so it acts as a fixed charge a cycle, which weighs most where the pump current is least.
 
 In the loop the balance moves with the corner. Runs from vctrl held at the ring's lock voltage until enable (``make loop-held``'s deck on the present tree, runs of 2026-12-22 15:48 and 15:58) give the mean error of the last six injections, the error at which a straight line through the pump's vctrl steps crosses zero, and the first lap after each injection fitted against the last error:
 

@@ -187,3 +187,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Documents gave enable no least low time, ff -40 C a lock, and taps and typical conversion no failing figure.
      - Rows fail with figures from runs with channel loads; enable low 0.75 us (ss preset run).
      - README, ``signoff/pending``
+   * - D2
+     - major
+     - Three rows read as unmeasured or met fail: taps and typical conversion with the loop settled, ss 125 C phase error with channels on the taps.
+     - Written as failing; runs in ``doc/failures.rst``.
+     - README, ``signoff/pending``

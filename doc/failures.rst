@@ -254,7 +254,7 @@ The testmode deck reads each injection during the run and counts ri's rises from
 
 Loop inside the whole converter
 -------------------------------
-In whole-converter runs at tt (convert run of 2026-12-21 08:08 and supply_step run of 08:11, both before the pump and detector changes) the loop settled with fb 20 to 70 ps ahead of ri and wandered between -52 and +18 ps during conversions, while the loop core alone stayed within about 20 ps. The hit channels' load on vctrl or on the taps is suspected and has not been checked.
+In whole-converter runs at tt (convert run of 2026-12-21 08:08 and supply_step run of 08:11, both before the pump and detector changes) the loop settled with fb 20 to 70 ps ahead of ri and wandered between -52 and +18 ps during conversions, while the loop core alone stayed within about 20 ps. The hit channels' load on vctrl or on the taps was suspected; at ss 125 C the taps' load moves the loop's settled error by about 35 ps (Rows read from circuits without the channels' loads, below), and at tt it has not been checked on its own.
 
 Test mode at ss
 ---------------
@@ -285,3 +285,13 @@ In the clean-clone run of 2026-12-21 10:29 the pump bench printed no phase margi
 Loop stalled by a reference edge injected before sel
 ----------------------------------------------------
 In the clean-clone run of 2026-12-22 16:30 the testmode deck at ff (1.98 V, 125 C), started from vctrl held at the corner's lock voltage, lost its loop in the second cycle. The first cycle came 3.07 ns fast and the pump's answer left the line about 0.9 ns slow in the next. A copy of the deck saving the injection's nodes (run of 2026-12-22 17:14) shows the order. The ri flip-flop was armed 0.92 ns before the reference edge, ri rose at 115.763 ns, and sel rose only at 115.784 ns, from lap 15's mid-lap edge of the slow line. Element 0 then took ri's state while the line's own edge was still in flight, the ring stopped with fb low, and the up pulse, which ends at fb's next edge, ran on and took vctrl to the supply. The same deck on the tree before the injection path changed (sel through a replica element, b tied low) kept injecting every cycle (that deck still counted ri from time zero, so its errors are not quoted), and with the injection path's change alone it stalled as well (runs of 2026-12-22 17:12). A reference edge is flagged late only when it comes before the arming, so a line that lags by more than sel's lead on ri, but less than the arming's lead on the reference, can inject ri before sel. The loop bench from the preset and the convert deck at ff did not meet it. The fix must keep ri's flip-flop from firing before sel is up without flagging a locked loop late, and has not been made.
+
+Rows read from circuits without the channels' loads
+---------------------------------------------------
+Three rows were read as unmeasured or met from benches that leave out the channels' loads or from earlier circuits. Runs of the present circuits (sel set through gates alone, replica elements tied as the line's, 2 um pump nfet switches) on 2026-12-22, whose decks and logs are not in the repository, show all three failing.
+
+Tap positions. The schematic line at nominal, with both hit channels' inputs on every tap, was started from a 100 ns supply ramp and the preset, with enable 0.9 us after the ramp (at ss a 1 us ramp and 0.5 us), and settled. Each tap edge of the last four reference cycles was measured against its ideal place, k + 1 taps after the injected reference's tap, with the common delay removed. The worst edge lay 39.0 ps off at tt (1.8 V, 27 C), 46.0 ps at ss (1.62 V, -40 C), 46.8 ps at ff (1.98 V, 125 C) and 52.9 ps at ss (1.62 V, 125 C), against 40 ps. The first lap after each injection is still long and the other fifteen are short. The 45 to 118 ps quoted before came from loop runs of the earlier circuits, whose first lap after an injection was 77 to 137 ps too long. The fix is a first lap as long as the others; it has not been made.
+
+Conversion at tt. The whole converter at tt, 1.8 V, 27 C, every block as transistors and the logic through d_cosim, start and stop from 50 ohm with 100 ps edges, ref through 50 ohm, 20 fF on each code pin, ready and overflow and 10 pF on atest, started from vctrl at 0.734 V with enable rising at 2 ns. From 0.5 us on, the loop's injections were 6.6 to 14.3 ps early at the taps. The codes were 207, 821, 1638, 2707, 4096 and 6550 for 5, 20, 40, 66.1, 100 and 160 ns. After the run's mean offset the 160 ns interval erred by -86 ps against 60 ps; it started in a cycle whose injection was 12.3 ps early. The cause is the tap sawtooth above, with the second level's place spread (fine_lsb_min) on top. The convert deck scores only starts whose cycle lies in its band, and in the clean-clone run of 2026-12-22 16:30 its loop from the preset reached that band at no corner, so it printed no figure; the codes from starts out of lock there erred by -91 to +49 ps (tt), -41 to +119 ps (ss) and -130 to +220 ps (ff) against the intervals, which measures acquisition rather than the converter. An earlier whole-converter run at tt gave 98 ps after the offset on a 160 ns interval whose start fell in the last lap of a reference cycle.
+
+Phase error at ss 125 C. The loop bench holds only the loop core and the logic, so no channel loads the taps, and there the loop locked in 0.406 us with 3.65 ps (clean-clone run of 2026-12-22 16:30). Two runs at ss, 1.62 V, 125 C, res and cap high, from vctrl 0.787 V with enable rising at 2 ns, used the top level with each channel replaced by its tap load: per channel and tap, the StrongARM input nfet (1 um) and the select gate's 0.84 um pfet and 1.5 um nfet, as in the channel. With those loads the loop settled with fb 32.3 ps ahead of ri; with the tap devices removed it settled with fb 2.9 ps behind ri, in line with the loop bench. From the preset with the loads it settles at the same point. Both rows bind on the loop as the top level loads it, so the loop bench can't show them met until it carries the channels' tap loads. How the loads move the balance has not been looked into, and no fix has been made.

@@ -83,7 +83,7 @@ The injection path's three elements (the arming replica and ri's two) starve fro
 
 With the line held at its lock voltage and equal ideal edges on ri and fb (the balance bench, the deck that `make balance-table` runs), the detector and pump pumped no net charge with fb 10 to 39 ps before ri, most at ff (runs of 2026-12-22 14:21, before the pump's nfet switches were narrowed, column below). The offset times the pump current is about 1 fC at five of the six pairs, so it acts as a fixed charge a cycle, which weighs most where the pump current is least.
 
-In the loop the balance moves with the corner. Runs from vctrl held at the ring's lock voltage until enable (``make loop-held``'s deck on the present tree, runs of 2026-12-22 15:48 and 15:58) give the mean error of the last six injections, the error at which a straight line through the pump's vctrl steps crosses zero, and the first lap after each injection fitted against the last error:
+In the loop the balance moves with the corner. These runs, like the loop bench's rows under Results, come from a loop with no channel on the taps; the top level hangs both channels' inputs on every tap, and at ss 125 C those loads move the settled error by about 35 ps (`doc/failures.rst`). Runs from vctrl held at the ring's lock voltage until enable (``make loop-held``'s deck on the present tree, runs of 2026-12-22 15:48 and 15:58) give the mean error of the last six injections, the error at which a straight line through the pump's vctrl steps crosses zero, and the first lap after each injection fitted against the last error:
 
 | Pair | Settled error (ps) | Fitted balance (ps) | Balance bench (ps) | First lap excess (ps) | Memory of the error |
 | --- | --- | --- | --- | --- | --- |
@@ -102,15 +102,15 @@ All figures are schematic, since no block is drawn yet. Unless a row says otherw
 
 | Row | Limit | Figure | Met |
 | --- | --- | --- | --- |
-| lock_time (loop, one start from the preset, three corners at -40 C and 125 C) | 2.0 us | 0.406 us at ss 125 C; no lock at the other five pairs, whose last eight injections lay within -24 to +32 ps (tt -40 C), -18 to +16 ps (tt 125 C), -4 to +40 ps (ss -40 C), -7 to +48 ps (ff -40 C) and -54 to -13 ps (ff 125 C) | no |
-| static_phase_error (loop) | 20 ps | 3.65 ps at ss 125 C; none at the other pairs (lock_time). Held-start runs settle at -0.4 and +0.3 ps (tt), +10.6 and -2.1 ps (ss) and +20.3 and -47.2 ps (ff) (Loop core above) | no |
+| lock_time (loop, one start from the preset, three corners at -40 C and 125 C) | 2.0 us | fails at ss 125 C with the channels on the taps, where fb settles 32.3 ps ahead of ri (`doc/failures.rst`); no lock at the other five pairs, whose last eight injections lay within -24 to +32 ps (tt -40 C), -18 to +16 ps (tt 125 C), -4 to +40 ps (ss -40 C), -7 to +48 ps (ff -40 C) and -54 to -13 ps (ff 125 C) | no |
+| static_phase_error (loop) | 20 ps | fails at ss 125 C with the channels on the taps; none at the other pairs (lock_time) | no |
 | loop_stability (loop) | 1.0 | 0.553 (ss 125 C), 0.874 (tt 125 C); not printed at the other four pairs, where acquisition leaves fewer than two pairs of errors between 100 ps and 2 ns | no |
 | pump_stability (pump) | 60 deg | 78.5 (tt), 81.0 (ss), 71.9 (ff), the replica loop the worst at each | yes |
-| tap_position (taps, 20 mismatch samples, tt) | 40 ps | none. Each sample's main run starts from a voltage found by a secant on the loop's first cycle from a held vctrl, and that first cycle carries the line's start kick (3 to 5.5 ns fast in some samples), so the main run's injections never came twice within 20 ps. In earlier loop runs from power-up every tap edge of the last four reference cycles lay up to 45 to 118 ps from its ideal place, the first lap after each injection being long (now 23 to 63 ps, Loop core above) | no |
+| tap_position (taps, 20 mismatch samples, tt) | 40 ps | fails on the schematic line at nominal at ss, ff and ss 125 C with the channels' loads on the taps, before layout and mismatch (`doc/failures.rst`) | no |
 | fine_lsb_min (fine) | 19.53 ps | 20.37 (tt -40 C), 16.02 (tt 125 C), 24.01 (ss -40 C), 15.77 (ss 125 C), 16.34 (ff -40 C), 16.97 (ff 125 C) | no |
 | fine_lsb_max (fine) | 29.30 ps | 28.20, 19.17, 26.63, 17.40, 22.72, 19.21 (same order) | yes |
-| convert_typical (convert, tt) | 60 ps | none: the whole converter (every block as transistors, the logic through d_cosim, start and stop from 50 ohm with 100 ps edges) gave the six codes 204, 324, 563, 1115, 2710 and 6553, all from starts in cycles out of lock, with errors of -91 to +49 ps against the intervals | no |
-| conversion_error (convert) | 60 ps | none at any corner, for the same reason; the errors of the codes from starts out of lock were -41 to +119 ps (ss) and -130 to +220 ps (ff) | no |
+| convert_typical (convert, tt) | 60 ps | fails at tt: with the loop settled, an interval errs by more than 60 ps after the offset (`doc/failures.rst`) | no |
+| conversion_error (convert) | 60 ps | fails at tt: with the loop settled, an interval errs by more than 60 ps after the offset (`doc/failures.rst`) | no |
 | power (convert, tt) | 3.0 mW | 2.29 mW | yes |
 | supply_step (tt) | 150 ps | none: no conversion started in lock; the twin gave 3967, the +20 mV step 3966 and the -20 mV step 3969 | no |
 | test_pad, test_relock (testmode) | 5 mV, 2 us | 0.35 mV and 1.18 us at tt; none at ss, where the loop showed no ten injections in a row within 20 ps in 1 us (errors of -2 to +39 ps), and none at ff, where the loop stalled in its second cycle (injection_order in `signoff/pending`) | no |

@@ -80,6 +80,25 @@ cpad2 atest2 0 10p
 .nodeset v(dump)={vdd/2} v(inn)={vdd/2} v(repr)={vdd/2} v(inpr)={vdd/2} v(ndrive)=0.5 v(ndriver)=0.5 v(atest)={vdd/2} v(vbufh)={vdd/2} v(dumpc)={vdd/2}
 
 .control
+* start-up and the offset held once settled, printed whatever its size
+* It runs first. Straight after an operating point its first 60 ns at ff took 1209 time points against 179
+* after an ac run, and placed last it kept the bench at ff running 21 minutes (doc/failures.rst).
+tran 1n 2.5u
+let error = abs(v(vbuf2) - v(vctrl2))
+meas tran t_supply when v(vdd_ramp)={0.9*vdd} rise=1
+meas tran t_track when error=0.01 fall=last
+meas tran error_end find error at=1.99u
+let buffer_offset_mv = error_end*1e3
+print buffer_offset_mv
+if error_end < 0.01
+  let buffer_start_ns = (t_track - t_supply)*1e9
+  print buffer_start_ns
+end
+meas tran v_before find v(vctrl2) at=1.99u
+meas tran v_after find v(vctrl2) at=2.4u
+let preset_release_mv = abs(v_after - v_before)*1e3
+print preset_release_mv
+
 op
 let supply = v(vdd)
 set supply = "$&supply"
@@ -193,21 +212,5 @@ let icp_max_ua = 1e6*vecmax(icp_up)
 print mismatch_max_pct offset_max_mv icp_min_ua icp_max_ua
 print vrest icp_up icp_dn mismatch offset_mv
 
-* start-up and the offset held once settled, printed whatever its size
-tran 1n 2.5u
-let error = abs(v(vbuf2) - v(vctrl2))
-meas tran t_supply when v(vdd_ramp)={0.9*vdd} rise=1
-meas tran t_track when error=0.01 fall=last
-meas tran error_end find error at=1.99u
-let buffer_offset_mv = error_end*1e3
-print buffer_offset_mv
-if error_end < 0.01
-  let buffer_start_ns = (t_track - t_supply)*1e9
-  print buffer_start_ns
-end
-meas tran v_before find v(vctrl2) at=1.99u
-meas tran v_after find v(vctrl2) at=2.4u
-let preset_release_mv = abs(v_after - v_before)*1e3
-print preset_release_mv
 .endc
 .end

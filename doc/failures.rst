@@ -295,3 +295,8 @@ Tap positions. The schematic line at nominal, with both hit channels' inputs on 
 Conversion at tt. The whole converter at tt, 1.8 V, 27 C, every block as transistors and the logic through d_cosim, start and stop from 50 ohm with 100 ps edges, ref through 50 ohm, 20 fF on each code pin, ready and overflow and 10 pF on atest, started from vctrl at 0.734 V with enable rising at 2 ns. From 0.5 us on, the loop's injections were 6.6 to 14.3 ps early at the taps. The codes were 207, 821, 1638, 2707, 4096 and 6550 for 5, 20, 40, 66.1, 100 and 160 ns. After the run's mean offset the 160 ns interval erred by -86 ps against 60 ps; it started in a cycle whose injection was 12.3 ps early. The cause is the tap sawtooth above, with the second level's place spread (fine_lsb_min) on top. The convert deck scores only starts whose cycle lies in its band, and in the clean-clone run of 2026-12-22 16:30 its loop from the preset reached that band at no corner, so it printed no figure; the codes from starts out of lock there erred by -91 to +49 ps (tt), -41 to +119 ps (ss) and -130 to +220 ps (ff) against the intervals, which measures acquisition rather than the converter. An earlier whole-converter run at tt gave 98 ps after the offset on a 160 ns interval whose start fell in the last lap of a reference cycle.
 
 Phase error at ss 125 C. The loop bench holds only the loop core and the logic, so no channel loads the taps, and there the loop locked in 0.406 us with 3.65 ps (clean-clone run of 2026-12-22 16:30). Two runs at ss, 1.62 V, 125 C, res and cap high, from vctrl 0.787 V with enable rising at 2 ns, used the top level with each channel replaced by its tap load: per channel and tap, the StrongARM input nfet (1 um) and the select gate's 0.84 um pfet and 1.5 um nfet, as in the channel. With those loads the loop settled with fb 32.3 ps ahead of ri; with the tap devices removed it settled with fb 2.9 ps behind ri, in line with the loop bench. From the preset with the loads it settles at the same point. Both rows bind on the loop as the top level loads it, so the loop bench can't show them met until it carries the channels' tap loads. How the loads move the balance has not been looked into, and no fix has been made.
+
+Pump bench timed out at ff
+--------------------------
+In the clean-clone run of 2026-12-22 21:48 the pump bench at ff had not finished after the sign-off's 30 minutes, so pump_stability had no value and the run failed. The same bench at ff alone took 21 minutes (2026-12-22 23:49), against 6 at tt, and from 4.4 minutes on it was in the closed-loop start-up transient at the end of the deck. Copies of the deck under the sign-off's ngspice settings took 1209 time points for the first 60 ns of that transient when it followed an operating point, against 179 when an ac run came between (2026-12-23 00:55); the dense steps lay in the supply ramp of the closed-loop copy, and why the earlier analysis changes them has not been found. The transient now runs first in the deck. At the three corners (2026-12-23 00:59, three runs side by side) the bench printed the same phase margins (78.5, 81.0 and 71.9 degrees) and currents as before, the buffer offsets within 0.02 mV and the start-up figures within 0.01 ns and 1 uV, and took 10, 14 and 12 minutes. The whole run of 21:48 took 113 minutes and 743 CPU-minutes, about twice the run of 16:30 on the same circuits; on that machine a fine run alone took 4.6 minutes, against 3 to 4 minutes for eight side by side in the run of 16:30.
+

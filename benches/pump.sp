@@ -105,7 +105,7 @@ set supply = "$&supply"
 let top = v(vdd) - 0.3
 set top = "$&top"
 
-* loop gains first, from the operating point that the nodesets start
+* loop gains, from the operating point that the nodesets start
 * Each margin takes the phase at the crossing into -180 to 180 degrees. The unwrapped phase can land a turn
 * off where the gain dips sharply below the crossing (the pad's switches at ss gave -373 degrees at 5 MHz).
 * dump node alone, mux off
